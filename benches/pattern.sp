@@ -1,0 +1,39 @@
+Checkerboard pattern on the whole macro
+
+.param tck_ns=10
+.include design.spice
+.include phases.spice
+.include pattern_stimulus.spice
+.include ../macro/gaiter_bitline.spice
+
+* supply
+vdd vdd 0 {vdd}
+
+* macro
+xdut clk addr0 addr1 addr2 addr3
++ din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
++ we code0 code1 code2 pre_n wl_en sa_en nbl_en
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
++ vdd 0 gaiter_bitline
+
+* output loads, a kit inverter and 10 fF of routing each
+.include output_loads.spice
+
+* solver for a 3,800-device run
+* The macro runs at the default relative tolerance with KLU, and with steps of up to 1 ns
+* between edges, so that 65 cycles fit in the bench's time limit on one core.
+.option klu reltol=1e-3
+
+.csparam period_ns={tck_ns}
+.tran 100p {cycles*tck} 0 1n
+
+.control
+save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
++ v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+run
+set wr_singlescale
+set wr_vecnames
+echo $&period_ns > period.txt
+wrdata dout.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
++ v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+.endc
