@@ -20,12 +20,14 @@ xdut clk addr0 addr1 addr2 addr3
 .include output_loads.spice
 
 * solver for a 3,800-device run
-* The macro runs at the default relative tolerance with KLU, and with steps of up to 1 ns
-* between edges, so that 65 cycles fit in the bench's time limit on one core.
-.option klu reltol=1e-3
+* The macro runs with KLU, trapezoidal integration, the default relative tolerance and
+* steps of up to 1 ns between edges, so that 65 cycles take about 25 minutes of one core.
+* Keep the 10 ps print step, since it also sets the first step, and a larger one
+* stalls gear integration near 0.55 ns.
+.option klu reltol=1e-3 method=trap
 
 .csparam period_ns={tck_ns}
-.tran 100p {cycles*tck} 0 1n
+.tran 10p {cycles*tck} 0 1n
 
 .control
 save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
