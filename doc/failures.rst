@@ -14,3 +14,82 @@ internal step, so quiet parts of every cycle were solved at 20 ps. The relative
 tolerance of 1e-4 doubled the Newton iterations. The macro benches now set KLU, the
 default relative tolerance of 1e-3 and a 100 ps print step with a 1 ns largest step.
 A two-cycle run dropped from about 100 s to about 25 s a cycle on one core.
+
+Gear integration stalls at the start of a long macro run
+--------------------------------------------------------
+
+With a 100 ps print step, every whole-macro run of more than a few nanoseconds stopped
+at 0.553 ns with "Timestep too small" on the pre_n input, whatever the largest step
+and the solver. Runs of 3 ns, and runs with a 10 ps print step, passed. The print step
+also sets the first internal step, and the larger one left the gear integrator stuck
+while the registers switched after the first clock edge. The macro benches keep a
+10 ps print step. Trapezoidal integration ran the 65 cycles in 23 minutes of one core
+against 30 minutes for gear, with the same result (0 errors at tt), so the macro
+benches use it.
+
+Noise margin sweeps compared against the wrong plot
+---------------------------------------------------
+
+The first read noise margin bench built its sweep ranges as vectors before the first
+analysis. They were gone from the current plot after it, so the first sweep failed and
+the lobe read 0 against the previous plot. The ranges are now kept in control
+variables, and the first sweep's vectors are named through their plot. A failed sweep
+also leaves the previous plot current, so one curve could be compared with itself.
+The bench now compares the two plot names with strcmp, because `if $a eq $b` gave a
+wrong answer for equal names, and prints no figure when they match.
+
+Bitcell writes without the negative bitline at the slow corners
+---------------------------------------------------------------
+
+The plan asks for a cell whose weakest passing boost code at ss_cold lies between 1 and
+3, so that the screen tells a good die from a marginal one. The first-cut cell (pull-down
+0.40/0.13, pass gate 0.22/0.14, pull-up 0.15/0.13) trips at +274 mV of bitline at ss_cold
+and +237 mV at sf_cold in a DC write sweep, so it writes at code 0 and the screen would
+report 0 on every good die. The cause is the weak pull-up against a pass gate whose
+current per micrometre hardly falls with length in this kit. A stronger pull-up
+(0.45/0.13) with a 0.15/0.40 pass gate needs the boost, but sf_cold then writes 70 to
+110 mV harder than ss_cold, and the estimated headroom at sf_cold falls to about the
+specification's 80 mV. The first-cut cell is kept while the corners are closed, and the
+choice stays open.
+
+Boost arrived late and fell short at small vbst
+-----------------------------------------------
+
+In the first-cut bank the plates fell 0.55 ns after nbl_en, through seven gate stages,
+and the plate pull-down gate swung only to vbst, so at a small vbst the plates hardly
+fell. Each plate is now driven by two NOR gates of the footer gate and the inverted code
+bit, three stages from nbl_en, with the pull-down gate on vdd and only the pull-up gate
+on vbst.
+
+Footer gate tied to nvss kicked the node up
+-------------------------------------------
+
+Pulling the footer gate down to nvss during the boost, to keep the footer off below
+ground, dumped the gate's charge onto nvss (+139 mV), and code 7 reached only -42 mV at
+tt. The footer gate returns to vss. A 0.15 um footer showed the same decay of the boost,
+so footer leakage is not what lifts the level.
+
+Ballast too large for the real nvss capacitance
+-----------------------------------------------
+
+The nvss capacitance of bitline, junctions and bank came out near 80 fF against the
+estimated 66 fF, so a 30 fF ballast gave only -264 mV at code 7 at ff_hot. The ballast
+was cut to about 20 fF (3.6 x 3.6 um), which gives -296 mV there (nbl bench, ff_hot,
+schematic).
+
+nvss kicked above ground when the boost is released
+---------------------------------------------------
+
+At ff_hot nvss rose to +0.33 V when nbl_en fell. Most of it is the short overlap of the
+precharge with a write driver that is still on. The plate pull-up was weakened to
+0.15/0.26 um, which brought the kick to +0.20 V, and the write driver enable now takes
+pre_n ahead of its buffer, so the drivers let go before the precharge turns on. The
+wordline is off by then, so no cell sees the kick.
+
+Margin search did not close
+---------------------------
+
+Taking the written-bitline level over the whole pulse included the written cell pulling
+the floating bitline down after it flipped, so the level jumped by 0.36 V between a pass
+and a fail and the bisection could not close to 5 mV. The level is now taken up to the
+moment the far cell's low node reaches 10% of vdd.

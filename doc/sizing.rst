@@ -1,0 +1,187 @@
+Sizing tables
+=============
+
+The leaf cells are sized by hand from small tables of the sg13_lv_nmos and
+sg13_lv_pmos devices. The tables come from the kit's model cards in ngspice, so every
+figure on this page is a schematic-level model figure with no layout parasitics. They
+are kept in sizing/ and are small enough to read in a text editor.
+
+Making the tables
+-----------------
+
+You make the tables with ``make tables``, which runs::
+
+    python3 tools/sizing_tables.py
+
+The script loads the models as the signoff benches do (the ``.lib`` sections of
+cornerMOSlv.lib and the PSP OSDI files), runs ngspice in batch on one thread in a
+scratch folder under /tmp and writes the tables into sizing/. It prints each step as it
+goes and exits non-zero when a simulation fails, leaving the decks and logs in the
+scratch folder. A whole run takes about 7 s. Every table begins with a comment line
+saying that it is generated, so never edit one by hand. Run the script again after a
+model update and commit the new tables with the cells that they change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model section
+     - Supply (V)
+     - Temperature (C)
+   * - tt
+     - mos_tt
+     - 1.20
+     - 27
+   * - ss_cold
+     - mos_ss
+     - 1.08
+     - -40
+   * - ff_hot
+     - mos_ff
+     - 1.32
+     - 125
+
+Reading the gm/ID tables
+------------------------
+
+gmid_nmos_CORNER.csv and gmid_pmos_CORNER.csv sweep the gate from 0 V to the supply in
+24 steps for a 1 um wide device at L = 0.13, 0.26 and 0.5 um. The drain sits at half
+the supply and the source on the bulk. PMOS voltages and currents are given as
+magnitudes. The row at 0 V gives the off current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Meaning
+   * - l_um
+     - drawn gate length
+   * - vgs_v
+     - gate-source voltage
+   * - id_ua_per_um
+     - drain current per um of width
+   * - gm_id_per_v
+     - gm/ID, the inversion level (about 25 in weak inversion, below 5 in strong)
+   * - gm_gds
+     - intrinsic gain
+   * - ft_ghz
+     - gm over 2 pi times the whole gate capacitance
+   * - cgate_ff_per_um
+     - whole gate capacitance per um, overlaps included
+
+Note that ft_ghz and cgate_ff_per_um count the overlap capacitance, which at
+L = 0.13 um is larger than the intrinsic part. Use cgate_ff_per_um at the full gate
+voltage to add up gate loads.
+
+Reading the delay tables
+------------------------
+
+delay_CORNER.csv times a single inverter with L = 0.13 um and Wp = 2 Wn, driven by a
+100 ps input edge, into 5 to 40 fF. Delays are from input to output at half the supply,
+and slews are from 10% to 90% of the output swing. fo4.csv gives the fanout-of-four
+delay at each corner, timed on the second stage of a chain of 0.3/0.6 um inverters
+scaled by four.
+
+Figures the cells rest on
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Table
+   * - NMOS current at full gate drive, L = 0.13 um
+     - 206 uA/um
+     - gmid_nmos_ss_cold
+   * - NMOS current at full gate drive, L = 0.26 um
+     - 209 uA/um
+     - gmid_nmos_ss_cold
+   * - PMOS current at full gate drive, L = 0.13 um
+     - 105 uA/um
+     - gmid_pmos_ss_cold
+   * - NMOS gate capacitance at full gate drive, L = 0.13 um
+     - 1.84 fF/um
+     - gmid_nmos_ss_cold
+   * - 1.2/2.4 um inverter into 20 fF, rising output
+     - 82 ps
+     - delay_ss_cold
+   * - 0.3/0.6 um inverter into 10 fF, rising output
+     - 122 ps
+     - delay_ss_cold
+   * - NMOS and PMOS off current at half supply
+     - 4.5 and 9.4 nA/um
+     - gmid_nmos_ff_hot, gmid_pmos_ff_hot
+   * - FO4 delay at tt, ss_cold and ff_hot
+     - 66, 103 and 49 ps
+     - fo4
+
+The PMOS carries about half the NMOS current per um at every corner, so inverters use
+Wp = 2 Wn. The NMOS current falls by at most 15% from L = 0.13 to 0.26 um, and not at
+all at ss_cold, because the short device has the higher threshold. A longer NMOS is
+therefore hardly a weaker one. Width is the
+only useful knob for the NMOS pass gate and pull-down.
+
+In the bitcell the pull-down is 1.8 times as wide as the pass gate at the same current
+per um, which sets the read margin below. The pull-up is the minimum width, and at
+105 against 206 uA/um it loses to the pass gate, so the write driver can flip the cell.
+
+The wordline carries 32 pass gates (0.22 um each, about 13 fF) and 16 segments of
+Metal3 (about 9 fF). The 1.5/3.0 um output inverter of the wordline driver lies between
+the 1.2 and 2.4 um rows of delay_ss_cold and drives these 22 fF in about 80 ps. Each
+NAND3 pull-up sees about 8 fF of inverter gate, close to the 0.3/0.6 um row into
+10 fF. The three stacked 1.2 um NMOS act as one 0.4 um device, which at twice the PMOS
+current per um matches a single 0.6 um pull-up.
+
+Each 1.0 um precharge PMOS gives about 105 uA at ss_cold and returns a 20 fF bitline
+from ground in about 0.2 ns, well inside the 2.87 ns precharge of a 150 MHz cycle. The
+0.5 um equaliser only removes the last tens of millivolts between the two sides.
+
+Read noise margin of the bitcell
+--------------------------------
+
+benches/snm.sp measures the read static noise margin on the bitcell subcircuit itself,
+so the extracted cell can replace the schematic without a change to the bench. The
+wordline and both bitlines are held at the supply. Each half-cell curve is swept by
+forcing one storage node (xc.q or xc.qb) through a source, and the other node is read.
+Both curves come from the same instance in one run, so they share one mismatch sample.
+The sweep runs along the rotated axis q - qb, and at each point the two curves are
+compared along the diagonal. Half the largest gap on each side of the metastable point
+is the side of that lobe's largest square. The bench prints the smaller lobe as
+``read_mv``. A cell with no metastable point is monostable and prints 0. A sweep that
+fails or does not reach past both stable points, or a read margin that is not below
+the hold margin taken in the same run, prints no figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, 1.08 V
+     - Samples
+     - Mean (mV)
+     - Sigma (mV)
+     - Mean - 3 sigma (mV)
+   * - tt
+     - 30
+     - 217.9
+     - 9.4
+     - 189.8
+   * - ff_hot
+     - 5
+     - 176.8
+     - 5.8
+     - 159.3
+   * - fs_hot
+     - 5
+     - 169.2
+     - 6.4
+     - 150.0
+
+These are schematic figures from ``signoff sim signoff/gaiter_bitline.toml snm``. The
+specification's row holds mean - 3 sigma of 30 samples at ff_hot and fs_hot to at
+least 100 mV. The five-sample runs only show the spread, and the 30-sample figures at
+those corners come from the signoff run.
+
+tests/test_snm_bench.py runs the bench on an ideal cell (tests/cases/snm_ideal_bitcell.spice)
+with step inverters, whose lobes are known in closed form. It checks a symmetric cell,
+the smaller lobe on either side, a monostable cell and a cell whose storage nodes are
+renamed.
