@@ -1,0 +1,152 @@
+"""Read access of the far word and bit"""
+
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from gaiter import stimulus
+
+FAR_WORD = stimulus.WORDS - 1
+FAR_BIT = stimulus.BITS - 1
+STROBE_BEFORE_EDGE_NS = 0.2
+LOW_FRACTION = 0.1
+HIGH_FRACTION = 0.9
+COLUMNS = ["v(clk)"] + [f"v(dout{bit})" for bit in range(stimulus.BITS)]
+
+# clock edge search window
+EDGE_EARLY_NS = 0.5
+EDGE_LATE_NS = 1.5
+
+
+class ReadError(Exception):
+    pass
+
+
+def read_table(path, columns=COLUMNS):
+    """Time and the named columns from an ngspice wrdata file with a single scale and vector names."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ReadError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise ReadError(f"{path} is empty")
+    names = [name.lower() for name in lines[0]]
+    if names[1:] != columns:
+        raise ReadError(f"{path}: header {' '.join(lines[0])} does not name time, {', '.join(columns)} in order")
+    try:
+        table = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError as error:
+        raise ReadError(f"{path}: {error}") from None
+    if table.ndim != 2 or table.shape[1] != len(columns) + 1 or len(table) < 2:
+        raise ReadError(f"{path}: rows of unequal length or too few rows")
+    if np.any(np.diff(table[:, 0]) < 0):
+        raise ReadError(f"{path}: time runs backwards")
+    return table[:, 0], table[:, 1:]
+
+
+def read_period(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ReadError(f"{path} is missing")
+    try:
+        period = float(path.read_text().split()[0])
+    except (IndexError, ValueError):
+        raise ReadError(f"{path} holds no period") from None
+    if not 1 <= period <= 100:
+        raise ReadError(f"{path}: period of {period} ns is outside 1 to 100 ns")
+    return period
+
+
+def crossings(times, values, level):
+    """Times at which values cross level, linearly interpolated, with +1 for a rising and -1 for a falling crossing."""
+    above = values > level
+    steps = np.nonzero(above[1:] != above[:-1])[0]
+    found = []
+    for step in steps:
+        start, end = values[step], values[step + 1]
+        share = (level - start) / (end - start)
+        found.append((times[step] + share * (times[step + 1] - times[step]), 1 if end > start else -1))
+    return found
+
+
+def clock_edge(times, clock, vdd, cycle_index, period_ns):
+    """Time of the clock's rising 50% crossing that starts the cycle, in seconds."""
+    nominal = cycle_index * period_ns
+    low, high = (nominal - EDGE_EARLY_NS) * 1e-9, (nominal + EDGE_LATE_NS) * 1e-9
+    rising = [time for time, direction in crossings(times, clock, vdd / 2) if direction > 0 and low <= time <= high]
+    if len(rising) != 1:
+        raise ReadError(f"cycle {cycle_index}: {len(rising)} rising clock edges near {nominal:g} ns, not one")
+    return rising[0]
+
+
+def strobe(cycle_index, period_ns):
+    return ((cycle_index + 1) * period_ns - STROBE_BEFORE_EDGE_NS) * 1e-9
+
+
+def wrong_bits(times, outputs, vdd, cycle_index, period_ns, data):
+    """Bits of dout that are wrong or between 10% and 90% of vdd at the end of the read."""
+    when = strobe(cycle_index, period_ns)
+    wrong = []
+    for bit in range(stimulus.BITS):
+        level = float(np.interp(when, times, outputs[:, bit]))
+        undecided = LOW_FRACTION * vdd < level < HIGH_FRACTION * vdd
+        if undecided or (level > vdd / 2) != bool(data >> bit & 1):
+            wrong.append((bit, level))
+    return wrong
+
+
+def access_times(times, clock, outputs, period_ns, vdd, cycles):
+    """(cycle index, direction, access in ns) of every far-word read, after every read has been checked bit by bit."""
+    reads = stimulus.expected_reads(cycles)
+    if not any(address == FAR_WORD for _, address, _ in reads):
+        raise ReadError("the sequence never reads the far word")
+    last = strobe(reads[-1][0], period_ns)
+    if times[-1] < last:
+        raise ReadError(f"the run ends at {times[-1] * 1e9:.2f} ns, before the last strobe at {last * 1e9:.2f} ns")
+
+    # check every bit of every read
+    failures = []
+    for index, address, data in reads:
+        for bit, level in wrong_bits(times, outputs, vdd, index, period_ns, data):
+            failures.append(f"cycle {index} word {address} bit {bit} expected {data >> bit & 1}, read {level:.3f} V")
+    if failures:
+        raise ReadError("wrong read data: " + "; ".join(failures))
+
+    # time the far bit of each far-word read
+    found = []
+    for index, address, data in reads:
+        if address != FAR_WORD:
+            continue
+        edge = clock_edge(times, clock, vdd, index, period_ns)
+        direction = 1 if data >> FAR_BIT & 1 else -1
+        window = [(time, sense) for time, sense in crossings(times, outputs[:, FAR_BIT], vdd / 2) if edge < time <= strobe(index, period_ns)]
+        if not window:
+            raise ReadError(f"cycle {index}: dout{FAR_BIT} makes no edge after the clock")
+        time, sense = window[-1]
+        if sense != direction:
+            raise ReadError(f"cycle {index}: the last edge of dout{FAR_BIT} goes the wrong way")
+        found.append((index, direction, (time - edge) * 1e9))
+    return found
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        times, table = read_table(folder / "read.txt")
+        period = read_period(folder / "period.txt")
+        print(f"read: {len(times)} points over {times[-1] * 1e9:.1f} ns at a {period:g} ns period")
+        timed = access_times(times, table[:, 0], table[:, 1:], period, vdd, stimulus.read_cycles())
+    except (KeyError, ValueError, ReadError) as error:
+        print(f"read: no figure, {error}", file=sys.stderr)
+        return 1
+    for index, direction, access in timed:
+        print(f"read: cycle {index}, dout{FAR_BIT} {'rises' if direction > 0 else 'falls'} {access:.3f} ns after the clock edge")
+    print(f"access_ns = {max(access for _, _, access in timed):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

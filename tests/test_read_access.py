@@ -1,0 +1,222 @@
+"""Read access measurement tests"""
+
+import numpy as np
+import pytest
+
+from gaiter import read_access, stimulus
+
+VDD = 1.2
+PERIOD = 10.0
+STEP_NS = 0.01
+RAMP_NS = 0.1
+
+
+def ramp(times, start_ns, low, high):
+    """Level that moves from low to high along a 100 ps ramp starting at start_ns."""
+    share = np.clip((times * 1e9 - start_ns) / RAMP_NS, 0, 1)
+    return low + share * (high - low)
+
+
+def waveforms(cycles, rise_ns=2.0, fall_ns=3.0, clock_delay_ns=0.2, period_ns=PERIOD, vdd=VDD):
+    """clk and dout as a macro would drive them: each read's data crosses 50% rise_ns or fall_ns after the clock's 50% point."""
+    times = np.arange(0, len(cycles) * period_ns + STEP_NS / 2, STEP_NS) * 1e-9
+    clock = np.zeros_like(times)
+    for index in range(len(cycles)):
+        start = index * period_ns + clock_delay_ns
+        clock += ramp(times, start, 0, vdd) - ramp(times, start + period_ns / 2, 0, vdd)
+    outputs = np.zeros((len(times), stimulus.BITS))
+    for bit in range(stimulus.BITS):
+        level = 0.0
+        for index, _, data in stimulus.expected_reads(cycles):
+            target = vdd * (data >> bit & 1)
+            if target == level:
+                continue
+            delay = rise_ns if target > level else fall_ns
+            start = index * period_ns + clock_delay_ns + RAMP_NS / 2 + delay - RAMP_NS / 2
+            after = times * 1e9 >= start
+            outputs[after, bit] = ramp(times[after], start, level, target)
+            level = target
+    return times, clock, outputs
+
+
+def write_table(path, times, clock, outputs):
+    header = "time " + " ".join(read_access.COLUMNS)
+    rows = [" ".join(f"{value:.6e}" for value in (time, level, *row)) for time, level, row in zip(times, clock, outputs)]
+    path.write_text(header + "\n" + "\n".join(rows) + "\n")
+
+
+def far_reads(cycles):
+    return [index for index, address, _ in stimulus.expected_reads(cycles) if address == read_access.FAR_WORD]
+
+
+def test_sequence_reads_each_polarity_after_its_inverse():
+    cycles = stimulus.read_cycles()
+    reads = stimulus.expected_reads(cycles)
+    assert len(cycles) == 9
+    assert [(address, data) for _, address, data in reads] == [(0, 0xAAAA), (15, 0x5555), (0, 0x5555), (15, 0xAAAA)]
+    assert cycles[reads[0][0] - 1].write and cycles[reads[0][0] - 1].data == 0x5555
+    for first, second in ((0, 1), (2, 3)):
+        assert reads[first][2] ^ reads[second][2] == 0xFFFF
+    assert reads[3][2] >> read_access.FAR_BIT & 1 != reads[1][2] >> read_access.FAR_BIT & 1
+
+
+def test_known_access_is_measured():
+    cycles = stimulus.read_cycles()
+    times, clock, outputs = waveforms(cycles, rise_ns=2.0, fall_ns=3.0)
+    timed = read_access.access_times(times, clock, outputs, PERIOD, VDD, cycles)
+    assert [index for index, _, _ in timed] == far_reads(cycles)
+    by_direction = {direction: access for _, direction, access in timed}
+    assert by_direction[1] == pytest.approx(2.0, abs=0.002)
+    assert by_direction[-1] == pytest.approx(3.0, abs=0.002)
+
+
+@pytest.mark.parametrize("rise_ns, fall_ns", [(1.5, 3.2), (3.2, 1.5)])
+def test_slower_polarity_wins_in_both_orders(rise_ns, fall_ns):
+    cycles = stimulus.read_cycles()
+    times, clock, outputs = waveforms(cycles, rise_ns=rise_ns, fall_ns=fall_ns)
+    timed = read_access.access_times(times, clock, outputs, PERIOD, VDD, cycles)
+    assert max(access for _, _, access in timed) == pytest.approx(3.2, abs=0.002)
+
+
+def test_access_is_taken_from_the_clock_edge():
+    cycles = stimulus.read_cycles()
+    times, clock, outputs = waveforms(cycles, clock_delay_ns=0.7)
+    timed = read_access.access_times(times, clock, outputs, PERIOD, VDD, cycles)
+    assert max(access for _, _, access in timed) == pytest.approx(3.0, abs=0.002)
+
+
+def test_late_settling_after_a_glitch_counts():
+    cycles = stimulus.read_cycles()
+    times, clock, outputs = waveforms(cycles, rise_ns=2.0, fall_ns=2.0)
+    index = far_reads(cycles)[0]
+    glitch = (times > (index * PERIOD + 2.5) * 1e-9) & (times < (index * PERIOD + 4.0) * 1e-9)
+    outputs[glitch, read_access.FAR_BIT] = VDD - outputs[glitch, read_access.FAR_BIT]
+    timed = read_access.access_times(times, clock, outputs, PERIOD, VDD, cycles)
+    assert timed[0][2] == pytest.approx(3.75, abs=0.01)
+
+
+@pytest.mark.parametrize("read_number", [0, 1, 2, 3])
+def test_one_wrong_bit_in_any_read_gives_no_figure(read_number):
+    cycles = stimulus.read_cycles()
+    times, clock, outputs = waveforms(cycles)
+    index = stimulus.expected_reads(cycles)[read_number][0]
+    window = (times > (index * PERIOD + 5) * 1e-9) & (times < (index + 1) * PERIOD * 1e-9)
+    outputs[window, 6] = VDD - outputs[window, 6]
+    with pytest.raises(read_access.ReadError, match="bit 6"):
+        read_access.access_times(times, clock, outputs, PERIOD, VDD, cycles)
+
+
+@pytest.mark.parametrize("level", [0.11 * VDD, 0.5 * VDD, 0.89 * VDD])
+def test_undecided_far_bit_gives_no_figure(level):
+    cycles = stimulus.read_cycles()
+    times, clock, outputs = waveforms(cycles)
+    index = far_reads(cycles)[1]
+    window = (times > (index * PERIOD + 5) * 1e-9) & (times < (index + 1) * PERIOD * 1e-9)
+    outputs[window, read_access.FAR_BIT] = level
+    with pytest.raises(read_access.ReadError):
+        read_access.access_times(times, clock, outputs, PERIOD, VDD, cycles)
+
+
+def test_inverted_outputs_give_no_figure():
+    cycles = stimulus.read_cycles()
+    times, clock, outputs = waveforms(cycles)
+    with pytest.raises(read_access.ReadError):
+        read_access.access_times(times, clock, VDD - outputs, PERIOD, VDD, cycles)
+
+
+def test_data_before_the_clock_is_no_edge():
+    cycles = stimulus.read_cycles()
+    times, clock, outputs = waveforms(cycles, rise_ns=-0.08, fall_ns=-0.08)
+    with pytest.raises(read_access.ReadError, match="no edge"):
+        read_access.access_times(times, clock, outputs, PERIOD, VDD, cycles)
+
+
+def test_missing_clock_edge_gives_no_figure():
+    cycles = stimulus.read_cycles()
+    times, clock, outputs = waveforms(cycles)
+    index = far_reads(cycles)[0]
+    clock[(times > (index * PERIOD - 1) * 1e-9) & (times < (index * PERIOD + 4) * 1e-9)] = 0
+    with pytest.raises(read_access.ReadError, match="rising clock edges"):
+        read_access.access_times(times, clock, outputs, PERIOD, VDD, cycles)
+
+
+def test_short_run_gives_no_figure():
+    cycles = stimulus.read_cycles()
+    times, clock, outputs = waveforms(cycles)
+    keep = times < (len(cycles) - 0.5) * PERIOD * 1e-9
+    with pytest.raises(read_access.ReadError, match="before the last strobe"):
+        read_access.access_times(times[keep], clock[keep], outputs[keep], PERIOD, VDD, cycles)
+
+
+def test_table_round_trip(tmp_path):
+    cycles = stimulus.read_cycles()
+    times, clock, outputs = waveforms(cycles, rise_ns=2.5, fall_ns=1.25)
+    write_table(tmp_path / "read.txt", times[::2], clock[::2], outputs[::2])
+    read_times, table = read_access.read_table(tmp_path / "read.txt")
+    timed = read_access.access_times(read_times, table[:, 0], table[:, 1:], PERIOD, VDD, cycles)
+    assert max(access for _, _, access in timed) == pytest.approx(2.5, abs=0.002)
+
+
+@pytest.mark.parametrize("damage", ["missing", "empty", "header", "garbled", "ragged", "backwards"])
+def test_bad_table_fails(tmp_path, damage):
+    path = tmp_path / "read.txt"
+    times, clock, outputs = waveforms(stimulus.read_cycles())
+    write_table(path, times[:50], clock[:50], outputs[:50])
+    lines = path.read_text().splitlines()
+    if damage == "missing":
+        path.unlink()
+    elif damage == "empty":
+        path.write_text("")
+    elif damage == "header":
+        path.write_text("\n".join([lines[0].replace("v(clk) ", "")] + lines[1:]))
+    elif damage == "garbled":
+        path.write_text("\n".join(lines[:10] + [lines[10].replace("e", "x", 1)] + lines[11:]))
+    elif damage == "ragged":
+        path.write_text("\n".join(lines[:10] + [lines[10].rsplit(" ", 1)[0]] + lines[11:]))
+    elif damage == "backwards":
+        path.write_text("\n".join(lines[:10] + [lines[11], lines[10]] + lines[12:]))
+    with pytest.raises(read_access.ReadError):
+        read_access.read_table(path)
+
+
+@pytest.mark.parametrize("text", ["", "ten", "0.01", "1e6"])
+def test_bad_period_fails(tmp_path, text):
+    path = tmp_path / "period.txt"
+    path.write_text(text)
+    with pytest.raises(read_access.ReadError):
+        read_access.read_period(path)
+
+
+def test_main_prints_the_slower_read(tmp_path, monkeypatch, capsys):
+    cycles = stimulus.read_cycles()
+    times, clock, outputs = waveforms(cycles, rise_ns=3.4, fall_ns=2.2)
+    write_table(tmp_path / "read.txt", times[::3], clock[::3], outputs[::3])
+    (tmp_path / "period.txt").write_text("10\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert read_access.main() == 0
+    figures = [line for line in capsys.readouterr().out.splitlines() if "=" in line]
+    assert len(figures) == 1
+    assert float(figures[0].split("=")[1]) == pytest.approx(3.4, abs=0.005)
+
+
+def test_main_prints_no_figure_on_a_wrong_read(tmp_path, monkeypatch, capsys):
+    cycles = stimulus.read_cycles()
+    times, clock, outputs = waveforms(cycles)
+    index = far_reads(cycles)[0]
+    outputs[times > (index * PERIOD + 5) * 1e-9, 3] = VDD / 2
+    write_table(tmp_path / "read.txt", times[::3], clock[::3], outputs[::3])
+    (tmp_path / "period.txt").write_text("10\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert read_access.main() == 1
+    assert "access_ns" not in capsys.readouterr().out
+
+
+def test_main_fails_without_supply_or_table(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "period.txt").write_text("10\n")
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert read_access.main() == 1
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert read_access.main() == 1
