@@ -4,53 +4,16 @@ import os
 import pathlib
 import sys
 
-import numpy as np
-
 from gaiter import stimulus
+from gaiter.waveform import WaveformError, read_period, read_table, wrong_bits
 
 STROBE_BEFORE_EDGE_NS = 0.2
-LOW_FRACTION = 0.1
-HIGH_FRACTION = 0.9
-
-
-class WaveformError(Exception):
-    pass
+OUTPUTS = [f"v(dout{bit})" for bit in range(stimulus.BITS)]
 
 
 def read_waveform(path):
-    """Time and one column per data output from an ngspice wrdata file with a single scale and vector names."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise WaveformError(f"{path} is missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
-        raise WaveformError(f"{path} is empty")
-    names = lines[0]
-    wanted = [f"v(dout{bit})" for bit in range(stimulus.BITS)]
-    if len(names) != len(wanted) + 1 or [name.lower() for name in names[1:]] != wanted:
-        raise WaveformError(f"{path}: header {' '.join(names)} does not name time and dout0 to dout15 in order")
-    try:
-        table = np.array([[float(word) for word in line] for line in lines[1:]])
-    except ValueError as error:
-        raise WaveformError(f"{path}: {error}") from None
-    if table.ndim != 2 or table.shape[1] != len(names) or len(table) < 2:
-        raise WaveformError(f"{path}: rows of unequal length or too few rows")
-    if np.any(np.diff(table[:, 0]) < 0):
-        raise WaveformError(f"{path}: time runs backwards")
-    return table[:, 0], table[:, 1:]
-
-
-def read_period(path):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise WaveformError(f"{path} is missing")
-    try:
-        period = float(path.read_text().split()[0])
-    except (IndexError, ValueError):
-        raise WaveformError(f"{path} holds no period") from None
-    if not 1 <= period <= 100:
-        raise WaveformError(f"{path}: period of {period} ns is outside 1 to 100 ns")
-    return period
+    """Time and one column per data output."""
+    return read_table(path, OUTPUTS)
 
 
 def strobe_ns(cycle_index, period_ns):
@@ -67,13 +30,9 @@ def count_errors(times, outputs, period_ns, vdd, cycles):
         raise WaveformError(f"the run ends at {times[-1] * 1e9:.2f} ns, before the last strobe at {last * 1e9:.2f} ns")
     errors = 0
     for index, address, data in reads:
-        when = strobe_ns(index, period_ns) * 1e-9
-        for bit in range(stimulus.BITS):
-            level = float(np.interp(when, times, outputs[:, bit]))
-            undecided = LOW_FRACTION * vdd < level < HIGH_FRACTION * vdd
-            if undecided or (level > vdd / 2) != bool(data >> bit & 1):
-                errors += 1
-                print(f"pattern: cycle {index} word {address} bit {bit} expected {data >> bit & 1}, read {level:.3f} V")
+        for bit, level in wrong_bits(times, outputs, vdd, strobe_ns(index, period_ns) * 1e-9, data):
+            errors += 1
+            print(f"pattern: cycle {index} word {address} bit {bit} expected {data >> bit & 1}, read {level:.3f} V")
     return errors, len(reads) * stimulus.BITS
 
 

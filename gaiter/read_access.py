@@ -7,56 +7,25 @@ import sys
 import numpy as np
 
 from gaiter import stimulus
+from gaiter.waveform import WaveformError, read_period
+from gaiter.waveform import read_table as waveform_table
+from gaiter.waveform import wrong_bits as waveform_bits
 
 FAR_WORD = stimulus.WORDS - 1
 FAR_BIT = stimulus.BITS - 1
 STROBE_BEFORE_EDGE_NS = 0.2
-LOW_FRACTION = 0.1
-HIGH_FRACTION = 0.9
 COLUMNS = ["v(clk)"] + [f"v(dout{bit})" for bit in range(stimulus.BITS)]
 
 # clock edge search window
 EDGE_EARLY_NS = 0.5
 EDGE_LATE_NS = 1.5
 
-
-class ReadError(Exception):
-    pass
+ReadError = WaveformError
 
 
 def read_table(path, columns=COLUMNS):
-    """Time and the named columns from an ngspice wrdata file with a single scale and vector names."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise ReadError(f"{path} is missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
-        raise ReadError(f"{path} is empty")
-    names = [name.lower() for name in lines[0]]
-    if names[1:] != columns:
-        raise ReadError(f"{path}: header {' '.join(lines[0])} does not name time, {', '.join(columns)} in order")
-    try:
-        table = np.array([[float(word) for word in line] for line in lines[1:]])
-    except ValueError as error:
-        raise ReadError(f"{path}: {error}") from None
-    if table.ndim != 2 or table.shape[1] != len(columns) + 1 or len(table) < 2:
-        raise ReadError(f"{path}: rows of unequal length or too few rows")
-    if np.any(np.diff(table[:, 0]) < 0):
-        raise ReadError(f"{path}: time runs backwards")
-    return table[:, 0], table[:, 1:]
-
-
-def read_period(path):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise ReadError(f"{path} is missing")
-    try:
-        period = float(path.read_text().split()[0])
-    except (IndexError, ValueError):
-        raise ReadError(f"{path} holds no period") from None
-    if not 1 <= period <= 100:
-        raise ReadError(f"{path}: period of {period} ns is outside 1 to 100 ns")
-    return period
+    """Time and the clock and data columns of the read run."""
+    return waveform_table(path, columns)
 
 
 def crossings(times, values, level):
@@ -87,14 +56,7 @@ def strobe(cycle_index, period_ns):
 
 def wrong_bits(times, outputs, vdd, cycle_index, period_ns, data):
     """Bits of dout that are wrong or between 10% and 90% of vdd at the end of the read."""
-    when = strobe(cycle_index, period_ns)
-    wrong = []
-    for bit in range(stimulus.BITS):
-        level = float(np.interp(when, times, outputs[:, bit]))
-        undecided = LOW_FRACTION * vdd < level < HIGH_FRACTION * vdd
-        if undecided or (level > vdd / 2) != bool(data >> bit & 1):
-            wrong.append((bit, level))
-    return wrong
+    return waveform_bits(times, outputs, vdd, strobe(cycle_index, period_ns), data)
 
 
 def access_times(times, clock, outputs, period_ns, vdd, cycles):
