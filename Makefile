@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup generate pattern bench test check tables clean
+.PHONY: setup generate pattern bench test check tables plots clean
 
 # Python environment
 $(VENV)/done: requirements.txt
@@ -45,3 +45,7 @@ tables: setup
 
 clean:
 	rm -rf build
+
+# Datasheet plots, committed under doc/plots
+plots: setup
+	$(PYTHON) tools/plot_datasheet.py

@@ -93,3 +93,40 @@ Taking the written-bitline level over the whole pulse included the written cell 
 the floating bitline down after it flipped, so the level jumped by 0.36 V between a pass
 and a fail and the bisection could not close to 5 mV. The level is now taken up to the
 moment the far cell's low node reaches 10% of vdd.
+
+Cells start at their metastable point
+-------------------------------------
+
+In the operating point all 256 cells sat at q = qb = 0.56 V and drew about 2 mA, and they
+stay there until a bitline difference pushes them. The read, power and leakage benches
+set one node of every cell with .ic, so the array starts with defined data. The pattern
+bench writes every cell before it reads it, so its metastable start only costs current
+in the first cycle.
+
+Average measure runs past its window
+------------------------------------
+
+ngspice's avg measure gave 5.024 for a ramp whose average over the window is 5.15. The
+power and leakage benches integrate the supply charge over the window and divide by its
+length instead.
+
+Write driver overlaps the precharge
+-----------------------------------
+
+With the driver enable taken from the buffered pre_n, the driver let go about 200 ps after
+the precharge turned on. The bitline sat at 0.3 to 0.4 V, which cost about 1 pC a write,
+and the supply power was 364 uW at tt. Taking pre_n ahead of its buffer cut the fight to
+about 100 ps and the power to 324 uW (power bench, tt, schematic). A full interlock that
+holds the precharge off until the driver enable has fallen removed the fight in a scratch
+run (316 uW) and is left for later, since it moves every write and read timing.
+
+Leakage at ff_hot is mostly periphery
+-------------------------------------
+
+The standby current is 8.55 uA at ff_hot (leak bench, schematic) against the 1 uA stretch
+limit. Single-block transients split it into about 2.7 uA for the 24 registers, 2.0 uA for
+the array, 1.3 uA for the boost banks, 1.1 uA for the write drivers, 0.7 uA for the
+wordline drivers, 0.6 uA for the sense amplifiers and 0.9 uA for the other kit gates. The
+registers alone exceed the limit, so the stretch row needs power gating of the periphery
+or higher-threshold devices. An operating point reports 837 uA, because latches and
+cells sit at their metastable points there, so only transient currents are used.

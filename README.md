@@ -1,6 +1,6 @@
 # gaiter-bitline
 
-gaiter-bitline is a 16-word by 16-bit single-port 6T SRAM macro on IHP SG13G2 low-voltage devices, meant as the scratchpad of a small inference accelerator. It writes and reads at 100 MHz from 1.08 to 1.32 V and -40 to 125 C. A write pulls one bitline of each column to a column-local node (nvss), and a 3-bit bank of cap_cmim capacitors then drives that node below ground, so the cell farthest from both drivers flips within the wordline pulse. A read develops a differential on the bitlines, and a StrongARM latch resolves it into an SR latch that holds dout until the next read. A margin-screen test mode, which finds the weakest boost code that still writes, is planned (see the margin screen description in doc/screen.rst).
+gaiter-bitline is a 16-word by 16-bit single-port 6T SRAM macro on IHP SG13G2 low-voltage devices, meant as the scratchpad of a small inference accelerator. It writes and reads at 100 MHz from 1.08 to 1.32 V and -40 to 125 C. A write pulls one bitline of each column to a column-local node (nvss), and a 3-bit bank of cap_cmim capacitors then drives that node below ground, so the cell farthest from both drivers flips within the wordline pulse. A read develops a differential on the bitlines, and a StrongARM latch resolves it into an SR latch that holds dout until the next read. A margin-screen test mode, which finds the weakest boost code that still writes, is planned (see the Margin screen document under doc/).
 
 Every circuit is hand-written SPICE on the kit's sg13_lv devices and simulated in ngspice. The figures below are from the schematic with estimated wire loads. No layout has been drawn yet.
 
@@ -32,6 +32,23 @@ Each figure is the worst over the corners and temperatures of its row, from the 
 ## Tools
 
 The project needs `signoff`, the project's sign-off command, installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failures that are all listed in signoff/pending. The other tools (ngspice 45, the IHP SG13G2 PDK under $PDK_ROOT, Python 3 with numpy and pytest) are found where the machine has them, and the Python packages are installed into build/venv by the Makefile.
+
+## Bench times
+
+Each time is one run on one core of this machine, from the schematic.
+
+| Bench | Netlist | Runs in a sign-off | One run |
+|---|---|---|---|
+| pattern | macro, 65 cycles | 6 | 23 to 30 min |
+| read | macro, 9 cycles | 10 | 3.3 to 3.8 min |
+| write | far slice | 10 | 9 s |
+| ewm | far slice, bisection of 8 to 14 transients | 60 samples | 65 to 85 s |
+| nbl | far slice | 1 | 10 s |
+| snm | bitcell | 60 samples | 0.7 s |
+| power | macro, 9 cycles | 1 | 3.5 min |
+| leak | macro, idle | 1 | 46 s |
+
+The whole CI run (unit tests and `signoff run` on 8 cores) took CI_TIME.
 
 ## Quick start
 
