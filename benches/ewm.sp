@@ -47,7 +47,8 @@ xslice bl blb d we pre_n wl_en nbl_en code0 code1 code2 vbst vfoot vdd 0 far_sli
 
 .csparam supply={vdd}
 .csparam code_default={code_default}
-.tran 10p 4.7n
+* The run ends 1 ns after wl_en falls, because a slow sample's far wordline can fall after 4.7 ns.
+.tran 10p 5.2n
 
 .control
 save v(bl) v(xslice.wl15_15) v(xslice.xcell15_15.q)
@@ -100,7 +101,7 @@ while done = 0
   end
 
   * simulate and judge the far cell
-  tran 10p 4.7n
+  tran 10p 5.2n
   meas tran t_on when v(xslice.wl15_15)=$&half rise=1
   meas tran t_off when v(xslice.wl15_15)=$&half fall=1
   meas tran q_low min v(xslice.xcell15_15.q) from=$&t_on to=$&t_off
@@ -160,7 +161,7 @@ alter vfoot dc = 0
 alter vcode0_s dc = $&code0_level
 alter vcode1_s dc = $&code1_level
 alter vcode2_s dc = $&code2_level
-tran 10p 4.7n
+tran 10p 5.2n
 meas tran t_on when v(xslice.wl15_15)=$&half rise=1
 meas tran t_off when v(xslice.wl15_15)=$&half fall=1
 meas tran default_level min v(bl) from=$&t_on to=$&t_off

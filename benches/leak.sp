@@ -13,7 +13,7 @@ vdd vdd 0 {vdd}
 vmacro vdd_macro 0 {vdd}
 
 * one read cycle, then clock and phases held low
-* Each phase is a single pulse on the plan's edges, since its period is longer than the run.
+* Each phase is a single pulse on the usual edges, since its period is longer than the run.
 vclk_s clk_s 0 pulse(0 {vdd} 0 100p 100p {tck/2-100p} {2*trun})
 vpre_s pre_s 0 pulse(0 {vdd} 0.95n 100p 100p 3.7n {2*trun})
 vwl_s  wl_s  0 pulse(0 {vdd} 1.15n 100p 100p 2.9n {2*trun})

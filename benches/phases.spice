@@ -1,6 +1,6 @@
 * Clock and phase sources
 
-* phase sources, edges of 100 ps centred on the plan's times
+* phase sources, 100 ps edges
 .param tck={tck_ns*1n}
 vclk_s  clk_s  0 pulse(0 {vdd} 0 100p 100p {tck/2-100p} {tck})
 vpre_s  pre_s  0 pulse(0 {vdd} 0.95n 100p 100p 3.7n {tck})
