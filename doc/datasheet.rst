@@ -107,8 +107,8 @@ Measured figures
      - read, worst of -40 and 125 C, schematic
    * - far-cell write, default code
      - 3.0 ns
-     - 0.10 (tt), 0.24 (ss_cold), 0.19 (sf_cold), 0.07 (ff_hot), 0.14 (fs_hot)
-     - write, worst of -40 and 125 C, schematic
+     - 0.09 (tt), 0.14 (ss_cold), 0.12 (sf_cold), 0.07 (ff_hot), 0.10 (fs_hot)
+     - write, worst of -40 and 125 C, schematic, CI sign-off run
    * - bitline low level at code 7
      - -350 mV or higher
      - -278 mV (tt), -296 mV (ff_hot)
@@ -117,8 +117,12 @@ Measured figures
      - 150 mV
      - 11.4 mV (ff_hot)
      - nbl, ff_hot, schematic
-   * - NBL headroom, nominal
+   * - NBL headroom
      - 80 mV (mean - 3 sigma)
+     - 396 mV (ss_cold, 29 samples), 366 mV (sf_cold, 30 samples)
+     - ewm, mean - 3 sigma, schematic, CI sign-off run
+   * - NBL headroom, nominal
+     -
      - 466 mV (ss_cold), 432 mV (sf_cold)
      - ewm, no mismatch, schematic
    * - extended write margin, nominal
@@ -131,8 +135,8 @@ Measured figures
      - ewm, no mismatch, schematic
    * - read static noise margin at 1.08 V
      - 100 mV (mean - 3 sigma)
-     - 190 mV (tt, 30 samples), 159 mV (ff_hot, 5 samples), 150 mV (fs_hot, 5 samples)
-     - snm, schematic
+     - 144 mV (ff_hot), 136 mV (fs_hot), 190 mV (tt)
+     - snm, 30 samples each, schematic, CI sign-off run (tt from a bench run)
    * - supply power, alternating writes and reads
      - 600 uW
      - 324 uW
@@ -141,9 +145,6 @@ Measured figures
      - 1 uA
      - 8.6 uA, not met
      - leak, ff_hot, schematic
-
-The 30-sample figures of the binding mismatch rows at their own corners come from the
-whole sign-off run, and the README gives them.
 
 Boost levels
 ------------

@@ -24,8 +24,8 @@ and the solver. Runs of 3 ns, and runs with a 10 ps print step, passed. The prin
 also sets the first internal step, and the larger one left the gear integrator stuck
 while the registers switched after the first clock edge. The macro benches keep a
 10 ps print step. Trapezoidal integration ran the 65 cycles in 23 minutes of one core
-against 30 minutes for gear, with the same result (0 errors at tt), so the macro
-benches use it.
+against 30 minutes for gear, with the same result (0 errors at tt), but it stalled later
+at 150 MHz (see below), so the pattern bench keeps gear.
 
 Noise margin sweeps compared against the wrong plot
 ---------------------------------------------------
@@ -41,7 +41,7 @@ wrong answer for equal names, and prints no figure when they match.
 Bitcell writes without the negative bitline at the slow corners
 ---------------------------------------------------------------
 
-The plan asks for a cell whose weakest passing boost code at ss_cold lies between 1 and
+The margin screen wants a cell whose weakest passing boost code at ss_cold lies between 1 and
 3, so that the screen tells a good die from a marginal one. The first-cut cell (pull-down
 0.40/0.13, pass gate 0.22/0.14, pull-up 0.15/0.13) trips at +274 mV of bitline at ss_cold
 and +237 mV at sf_cold in a DC write sweep, so it writes at code 0 and the screen would
@@ -130,3 +130,19 @@ wordline drivers, 0.6 uA for the sense amplifiers and 0.9 uA for the other kit g
 registers alone exceed the limit, so the stretch row needs power gating of the periphery
 or higher-threshold devices. An operating point reports 837 uA, because latches and
 cells sit at their metastable points there, so only transient currents are used.
+
+Margin bench ended before a slow far wordline fell
+--------------------------------------------------
+
+In the first whole sign-off run, sample 14 of the ewm bench at ss_cold printed no figure.
+Its far wordline crossed half of vdd on the way down at just over 4.7 ns, where the
+transient ended, so the pulse had no end and every measure that rests on it failed. The
+bench now runs to 5.2 ns, and the 16 first samples at ss_cold all give a figure (the
+latest fall was at 4.700 ns).
+
+Trapezoidal integration stalls at 150 MHz
+-----------------------------------------
+
+The pattern bench at ss_cold with a 6.667 ns clock stopped at 30.6 ns with "Timestep too
+small" under trapezoidal integration, in the first whole sign-off run. The macro benches
+went back to gear integration, which had run the typical corner in about 30 minutes.

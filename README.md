@@ -23,11 +23,24 @@ Every circuit is hand-written SPICE on the kit's sg13_lv devices and simulated i
 
 ## Results
 
-Each figure is the worst over the corners and temperatures of its row, from the schematic. The run is the `signoff sim` bench and corner named beside it.
+Each figure is the worst over the corners, temperatures and samples of its row, from the schematic with estimated wire loads, as the CI `signoff run` printed it. The run column names the bench and the corner of the worst value.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| function_typical (checkerboard and inverse, 256 cells) | 0 bits | 0 bits | pattern, tt, schematic |
+| function_typical, checkerboard and inverse in 256 cells | 0 bits | 0 bits | pattern, tt, schematic |
+| function, at every corner | 0 bits | 0 bits | pattern, all five corners, schematic |
+| read_access, far word and bit | at most 4.5 ns | 3.39 ns | read, ss_cold at -40 C, schematic |
+| write_far, default code 6 | at most 3.0 ns | 0.14 ns | write, ss_cold at 125 C, schematic |
+| nbl_headroom, mean - 3 sigma of 30 samples | at least 80 mV | 366 mV (sf_cold), 396 mV (ss_cold, 29 samples) | ewm, sf_cold and ss_cold, schematic |
+| nbl_floor, code 7 | at least -350 mV | -296 mV | nbl, ff_hot, schematic |
+| nbl_disturb, code 7 | at most 150 mV | 11.4 mV | nbl, ff_hot, schematic |
+| rsnm at 1.08 V, mean - 3 sigma of 30 samples | at least 100 mV | 136 mV | snm, fs_hot, schematic |
+| power, alternating writes and reads at 100 MHz | at most 600 uW | 324 uW | power, tt, schematic |
+| standby_leakage (stretch) | at most 1 uA | 8.55 uA, not met | leak, ff_hot, schematic |
+| clock_150mhz (stretch) | 0 bits | CLOCK_150 | pattern, ss_cold at 6.667 ns, schematic |
+| model_ewm, screen_code, logic and flow rows | | not built yet, listed in signoff/pending | |
+
+In the first CI run one ewm sample at ss_cold gave no value, because its far wordline fell after the 4.7 ns end of the transient. The bench now runs to 5.2 ns. The extended write margin at mean - 3 sigma is +152 mV at sf_cold and +186 mV at ss_cold, so the far cell writes without any boost at the slow corners. The project's datasheet gives the figures per corner and the known limitations.
 
 ## Tools
 
