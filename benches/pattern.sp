@@ -20,11 +20,10 @@ xdut clk addr0 addr1 addr2 addr3
 .include output_loads.spice
 
 * solver for a 3,800-device run
-* The macro runs with KLU, trapezoidal integration, the default relative tolerance and
-* steps of up to 1 ns between edges, so that 65 cycles take about 25 minutes of one core.
-* Keep the 10 ps print step, since it also sets the first step, and a larger one
-* stalls gear integration near 0.55 ns.
-.option klu reltol=1e-3 method=trap
+* The macro runs with KLU, the default relative tolerance and steps of up to 1 ns between
+* edges, so that 65 cycles take about 30 minutes of one core. Keep the 10 ps print step,
+* since it also sets the first step, and a larger one stalls gear integration near 0.55 ns.
+.option klu reltol=1e-3 method=gear
 
 .csparam period_ns={tck_ns}
 .tran 10p {cycles*tck} 0 1n

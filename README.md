@@ -37,7 +37,7 @@ Each figure is the worst over the corners, temperatures and samples of its row, 
 | rsnm at 1.08 V, mean - 3 sigma of 30 samples | at least 100 mV | 136 mV | snm, fs_hot, schematic |
 | power, alternating writes and reads at 100 MHz | at most 600 uW | 324 uW | power, tt, schematic |
 | standby_leakage (stretch) | at most 1 uA | 8.55 uA, not met | leak, ff_hot, schematic |
-| clock_150mhz (stretch) | 0 bits | CLOCK_150 | pattern, ss_cold at 6.667 ns, schematic |
+| clock_150mhz (stretch) | 0 bits | 0 bits | pattern, ss_cold at 6.667 ns, schematic |
 | model_ewm, screen_code, logic and flow rows | | not built yet, listed in signoff/pending | |
 
 In the first CI run one ewm sample at ss_cold gave no value, because its far wordline fell after the 4.7 ns end of the transient. The bench now runs to 5.2 ns. The extended write margin at mean - 3 sigma is +152 mV at sf_cold and +186 mV at ss_cold, so the far cell writes without any boost at the slow corners. The project's datasheet gives the figures per corner and the known limitations.
@@ -52,7 +52,7 @@ Each time is one run on one core of this machine, from the schematic.
 
 | Bench | Netlist | Runs in a sign-off | One run |
 |---|---|---|---|
-| pattern | macro, 65 cycles | 6 | 23 to 30 min |
+| pattern | macro, 65 cycles | 6 | about 30 min |
 | read | macro, 9 cycles | 10 | 3.3 to 3.8 min |
 | write | far slice | 10 | 9 s |
 | ewm | far slice, bisection of 8 to 14 transients | 60 samples | 65 to 85 s |
@@ -65,7 +65,7 @@ The whole CI run (unit tests and `signoff run` on 8 cores) took CI_TIME.
 
 ## Quick start
 
-Run the typical-corner pattern bench on the whole macro (about 25 minutes on one core):
+Run the typical-corner pattern bench on the whole macro (about 30 minutes on one core for each of its two runs, 100 and 150 MHz):
 
 ```
 make pattern
