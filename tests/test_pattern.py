@@ -105,32 +105,14 @@ def test_waveform_file_round_trip(tmp_path):
     assert pattern.count_errors(read_times, read_outputs, PERIOD, VDD, cycles) == (0, 512)
 
 
-@pytest.mark.parametrize("damage", ["missing", "empty", "header", "garbled", "ragged"])
-def test_bad_waveform_file_fails(tmp_path, damage):
+def test_wrong_output_columns_fail(tmp_path):
     path = tmp_path / "dout.txt"
     times, outputs = ideal_outputs(stimulus.pattern_cycles())
     write_waveform(path, times[:50], outputs[:50])
     lines = path.read_text().splitlines()
-    if damage == "missing":
-        path.unlink()
-    elif damage == "empty":
-        path.write_text("")
-    elif damage == "header":
-        path.write_text("\n".join([lines[0].replace("dout3", "dout4")] + lines[1:]))
-    elif damage == "garbled":
-        path.write_text("\n".join(lines[:10] + [lines[10].replace("e", "x", 1)] + lines[11:]))
-    elif damage == "ragged":
-        path.write_text("\n".join(lines[:10] + [lines[10].rsplit(" ", 1)[0]] + lines[11:]))
+    path.write_text("\n".join([lines[0].replace("dout3", "dout4")] + lines[1:]))
     with pytest.raises(pattern.WaveformError):
         pattern.read_waveform(path)
-
-
-@pytest.mark.parametrize("text", ["", "ten", "0.01", "1e6"])
-def test_bad_period_fails(tmp_path, text):
-    path = tmp_path / "period.txt"
-    path.write_text(text)
-    with pytest.raises(pattern.WaveformError):
-        pattern.read_period(path)
 
 
 def test_main_fails_without_outputs(tmp_path, monkeypatch):

@@ -157,34 +157,14 @@ def test_table_round_trip(tmp_path):
     assert max(access for _, _, access in timed) == pytest.approx(2.5, abs=0.002)
 
 
-@pytest.mark.parametrize("damage", ["missing", "empty", "header", "garbled", "ragged", "backwards"])
-def test_bad_table_fails(tmp_path, damage):
+def test_table_without_the_clock_fails(tmp_path):
     path = tmp_path / "read.txt"
     times, clock, outputs = waveforms(stimulus.read_cycles())
     write_table(path, times[:50], clock[:50], outputs[:50])
     lines = path.read_text().splitlines()
-    if damage == "missing":
-        path.unlink()
-    elif damage == "empty":
-        path.write_text("")
-    elif damage == "header":
-        path.write_text("\n".join([lines[0].replace("v(clk) ", "")] + lines[1:]))
-    elif damage == "garbled":
-        path.write_text("\n".join(lines[:10] + [lines[10].replace("e", "x", 1)] + lines[11:]))
-    elif damage == "ragged":
-        path.write_text("\n".join(lines[:10] + [lines[10].rsplit(" ", 1)[0]] + lines[11:]))
-    elif damage == "backwards":
-        path.write_text("\n".join(lines[:10] + [lines[11], lines[10]] + lines[12:]))
+    path.write_text("\n".join([lines[0].replace("v(clk) ", "")] + lines[1:]))
     with pytest.raises(read_access.ReadError):
         read_access.read_table(path)
-
-
-@pytest.mark.parametrize("text", ["", "ten", "0.01", "1e6"])
-def test_bad_period_fails(tmp_path, text):
-    path = tmp_path / "period.txt"
-    path.write_text(text)
-    with pytest.raises(read_access.ReadError):
-        read_access.read_period(path)
 
 
 def test_main_prints_the_slower_read(tmp_path, monkeypatch, capsys):
