@@ -2,7 +2,7 @@
 
 .subckt bitcell bl blb wl vdd vss
 * pull-down pair
-xpd_q  q  qb vss vss sg13_lv_nmos w=0.40u l=0.13u as=0.096p ad=0.058p ps=1.28u pd=0.69u $ 1.8 x the pass gate at equal current per um, read SNM 169 mV at fs_hot and 1.08 V
+xpd_q  q  qb vss vss sg13_lv_nmos w=0.40u l=0.13u as=0.096p ad=0.058p ps=1.28u pd=0.69u $ 1.8 x the pass gate at equal current per um, mean read SNM 169 mV at fs_hot and 1.08 V
 xpd_qb qb q  vss vss sg13_lv_nmos w=0.40u l=0.13u as=0.096p ad=0.058p ps=1.28u pd=0.69u
 
 * pass gates
