@@ -119,7 +119,7 @@ Measured figures
      - nbl, ff_hot, schematic
    * - NBL headroom
      - 80 mV (mean - 3 sigma)
-     - 396 mV (ss_cold, 29 samples), 366 mV (sf_cold, 30 samples)
+     - 397 mV (ss_cold), 366 mV (sf_cold), 30 samples each
      - ewm, mean - 3 sigma, schematic, CI sign-off run
    * - NBL headroom, nominal
      -

@@ -31,7 +31,7 @@ Each figure is the worst over the corners, temperatures and samples of its row, 
 | function, at every corner | 0 bits | 0 bits | pattern, all five corners, schematic |
 | read_access, far word and bit | at most 4.5 ns | 3.39 ns | read, ss_cold at -40 C, schematic |
 | write_far, default code 6 | at most 3.0 ns | 0.14 ns | write, ss_cold at 125 C, schematic |
-| nbl_headroom, mean - 3 sigma of 30 samples | at least 80 mV | 366 mV (sf_cold), 396 mV (ss_cold, 29 samples) | ewm, sf_cold and ss_cold, schematic |
+| nbl_headroom, mean - 3 sigma of 30 samples | at least 80 mV | 366 mV (sf_cold), 397 mV (ss_cold) | ewm, sf_cold and ss_cold, schematic |
 | nbl_floor, code 7 | at least -350 mV | -296 mV | nbl, ff_hot, schematic |
 | nbl_disturb, code 7 | at most 150 mV | 11.4 mV | nbl, ff_hot, schematic |
 | rsnm at 1.08 V, mean - 3 sigma of 30 samples | at least 100 mV | 136 mV | snm, fs_hot, schematic |
@@ -40,7 +40,7 @@ Each figure is the worst over the corners, temperatures and samples of its row, 
 | clock_150mhz (stretch) | 0 bits | 0 bits | pattern, ss_cold at 6.667 ns, schematic |
 | model_ewm, screen_code, logic and flow rows | | not built yet, listed in signoff/pending | |
 
-In the first CI run one ewm sample at ss_cold gave no value, because its far wordline fell after the 4.7 ns end of the transient. The bench now runs to 5.2 ns. The extended write margin at mean - 3 sigma is +152 mV at sf_cold and +186 mV at ss_cold, so the far cell writes without any boost at the slow corners. The project's datasheet gives the figures per corner and the known limitations.
+The extended write margin at mean - 3 sigma is +152 mV at sf_cold and +186 mV at ss_cold, so the far cell writes without any boost at the slow corners. The project's datasheet gives the figures per corner and the known limitations.
 
 ## Tools
 
@@ -61,7 +61,7 @@ Each time is one run on one core of this machine, from the schematic.
 | power | macro, 9 cycles | 1 | 3.5 min |
 | leak | macro, idle | 1 | 46 s |
 
-The whole CI run (unit tests and `signoff run` on 8 cores) took CI_TIME.
+The whole CI run (unit tests and `signoff run` on 8 cores) took 57 minutes on a clean clone with an empty HOME, over the 30-minute aim. The five pattern runs take about 30 minutes side by side, and the 150 MHz pattern run is only started once a core is free, so it sets the end of the run.
 
 ## Quick start
 
