@@ -5,9 +5,8 @@ import pathlib
 import sys
 
 from gaiter import stimulus
-from gaiter.waveform import WaveformError, read_period, read_table, wrong_bits
+from gaiter.waveform import WaveformError, read_period, read_table, require_strobe, strobe, wrong_bits
 
-STROBE_BEFORE_EDGE_NS = 0.2
 OUTPUTS = [f"v(dout{bit})" for bit in range(stimulus.BITS)]
 
 
@@ -16,21 +15,15 @@ def read_waveform(path):
     return read_table(path, OUTPUTS)
 
 
-def strobe_ns(cycle_index, period_ns):
-    return (cycle_index + 1) * period_ns - STROBE_BEFORE_EDGE_NS
-
-
 def count_errors(times, outputs, period_ns, vdd, cycles):
     """Bits read wrong or between 10% and 90% of vdd at their strobe, and the number of bits checked."""
     reads = stimulus.expected_reads(cycles)
     if not reads:
         raise WaveformError("the sequence reads nothing back")
-    last = strobe_ns(reads[-1][0], period_ns) * 1e-9
-    if times[-1] < last:
-        raise WaveformError(f"the run ends at {times[-1] * 1e9:.2f} ns, before the last strobe at {last * 1e9:.2f} ns")
+    require_strobe(times, reads[-1][0], period_ns)
     errors = 0
     for index, address, data in reads:
-        for bit, level in wrong_bits(times, outputs, vdd, strobe_ns(index, period_ns) * 1e-9, data):
+        for bit, level in wrong_bits(times, outputs, vdd, strobe(index, period_ns), data):
             errors += 1
             print(f"pattern: cycle {index} word {address} bit {bit} expected {data >> bit & 1}, read {level:.3f} V")
     return errors, len(reads) * stimulus.BITS

@@ -7,13 +7,12 @@ import sys
 import numpy as np
 
 from gaiter import stimulus
-from gaiter.waveform import WaveformError, read_period
+from gaiter.waveform import WaveformError, read_period, require_strobe, strobe
 from gaiter.waveform import read_table as waveform_table
 from gaiter.waveform import wrong_bits as waveform_bits
 
 FAR_WORD = stimulus.WORDS - 1
 FAR_BIT = stimulus.BITS - 1
-STROBE_BEFORE_EDGE_NS = 0.2
 COLUMNS = ["v(clk)"] + [f"v(dout{bit})" for bit in range(stimulus.BITS)]
 
 # clock edge search window
@@ -50,10 +49,6 @@ def clock_edge(times, clock, vdd, cycle_index, period_ns):
     return rising[0]
 
 
-def strobe(cycle_index, period_ns):
-    return ((cycle_index + 1) * period_ns - STROBE_BEFORE_EDGE_NS) * 1e-9
-
-
 def wrong_bits(times, outputs, vdd, cycle_index, period_ns, data):
     """Bits of dout that are wrong or between 10% and 90% of vdd at the end of the read."""
     return waveform_bits(times, outputs, vdd, strobe(cycle_index, period_ns), data)
@@ -64,9 +59,7 @@ def access_times(times, clock, outputs, period_ns, vdd, cycles):
     reads = stimulus.expected_reads(cycles)
     if not any(address == FAR_WORD for _, address, _ in reads):
         raise ReadError("the sequence never reads the far word")
-    last = strobe(reads[-1][0], period_ns)
-    if times[-1] < last:
-        raise ReadError(f"the run ends at {times[-1] * 1e9:.2f} ns, before the last strobe at {last * 1e9:.2f} ns")
+    require_strobe(times, reads[-1][0], period_ns)
 
     # check every bit of every read
     failures = []

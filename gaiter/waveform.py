@@ -4,6 +4,7 @@ import pathlib
 
 import numpy as np
 
+STROBE_BEFORE_EDGE_NS = 0.2
 LOW_FRACTION = 0.1
 HIGH_FRACTION = 0.9
 
@@ -45,6 +46,18 @@ def read_period(path):
     if not 1 <= period <= 100:
         raise WaveformError(f"{path}: period of {period} ns is outside 1 to 100 ns")
     return period
+
+
+def strobe(cycle_index, period_ns):
+    """Time in seconds at which a cycle's read data is sampled, just before the next clock edge."""
+    return ((cycle_index + 1) * period_ns - STROBE_BEFORE_EDGE_NS) * 1e-9
+
+
+def require_strobe(times, cycle_index, period_ns):
+    """Fail unless the run reaches the cycle's strobe."""
+    last = strobe(cycle_index, period_ns)
+    if times[-1] < last:
+        raise WaveformError(f"the run ends at {times[-1] * 1e9:.2f} ns, before the last strobe at {last * 1e9:.2f} ns")
 
 
 def wrong_bits(times, outputs, vdd, when, data):
