@@ -35,8 +35,15 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # Everything that CI runs
-check: test
-	signoff run $(CONFIG); status=$$?; \
+# The two drawn blocks are signed off first, since they take a minute and the macro's
+# configuration simulates the same extracted tile.
+CONFIGS := signoff/bitcell.toml signoff/gaiter_array.toml $(CONFIG)
+check: test layout rules
+	status=0; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
@@ -49,3 +56,22 @@ clean:
 # Datasheet plots, committed under doc/plots
 plots: setup
 	$(PYTHON) tools/plot_datasheet.py
+
+# Bitcell tile and array layout, under build/layout
+.PHONY: layout layout-plots
+layout: setup
+	$(PYTHON) layout/array.py
+
+# Layout plots, committed under doc/plots
+layout-plots: layout
+	$(PYTHON) layout/plot_layout.py
+
+# Shortest benches at the crossings of the corners, outside CI
+.PHONY: crossings
+crossings: setup
+	$(PYTHON) tools/crossings.py
+
+# Latch-up and wide-metal spacing on the array layout
+.PHONY: rules
+rules: layout
+	$(PYTHON) layout/rules.py build/layout/gaiter_array.gds

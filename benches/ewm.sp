@@ -47,20 +47,27 @@ xslice bl blb d we pre_n wl_en nbl_en code0 code1 code2 vbst vfoot vdd 0 far_sli
 
 .csparam supply={vdd}
 .csparam code_default={code_default}
+* solver
+* Steps of up to 40 ps and a relative tolerance of 1e-3 move the margin by about 1 mV
+* against 10 ps and 1e-4, and cut the run time by about a third.
+.option reltol=1e-3
+
 * The run ends 1 ns after wl_en falls, because a slow sample's far wordline can fall after 4.7 ns.
-.tran 10p 5.2n
+.tran 10p 5.2n 0 40p
 
 .control
 save v(bl) v(xslice.wl15_15) v(xslice.xcell15_15.q)
 
 * One knob runs from -1 (vbst at 1.45 V, code 7) through 0 (no boost) to +1 (vfoot at 0.4 V).
+* The bracket spans the nominal margins of sf_cold (+55 mV) and ss_cold (+121 mV), each with
+* about 100 mV to spare, because the deck can't tell the two corners apart (both 1.08 V, -40 C).
 * The ends are simulated only when every midpoint fell on one side, which proves the bracket.
 let vbst_top = 1.45
 let vfoot_top = 0.4
-let knob_strong = -1
-let knob_weak = 1
-let halvings = 8
-let tries = 14
+let knob_strong = -0.35
+let knob_weak = 0.6
+let halvings = 7
+let tries = 11
 let resolution = 0.005
 let half = supply / 2
 let tenth = supply / 10
@@ -101,7 +108,7 @@ while done = 0
   end
 
   * simulate and judge the far cell
-  tran 10p 5.2n
+  tran 10p 5.2n 0 40p
   meas tran t_on when v(xslice.wl15_15)=$&half rise=1
   meas tran t_off when v(xslice.wl15_15)=$&half fall=1
   meas tran q_low min v(xslice.xcell15_15.q) from=$&t_on to=$&t_off
@@ -161,7 +168,7 @@ alter vfoot dc = 0
 alter vcode0_s dc = $&code0_level
 alter vcode1_s dc = $&code1_level
 alter vcode2_s dc = $&code2_level
-tran 10p 5.2n
+tran 10p 5.2n 0 40p
 meas tran t_on when v(xslice.wl15_15)=$&half rise=1
 meas tran t_off when v(xslice.wl15_15)=$&half fall=1
 meas tran default_level min v(bl) from=$&t_on to=$&t_off

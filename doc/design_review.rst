@@ -103,3 +103,156 @@ each case.
      - not run: the sequencer is not built yet, and the case is on the pending list as
        a logic-bench case that starts with the checkerboard stored and one cell
        unwritable in that direction
+
+Review after the first circuit
+------------------------------
+
+The first circuit was read at review (netlists, the nbl, ewm, snm and read benches with
+their waveforms, and a code sweep at ff_hot), and the revised plan was worked through
+by a reviewer who saw only the specification and the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - G1
+     - The assist did no work. The first-cut far cell wrote at a driver level of +174 to
+       +275 mV over 30 samples at sf_cold, 0.1 ns after its wordline and about 0.7 ns
+       before the boost fired, while its read SNM at mean - 3 sigma (136 mV at fs_hot)
+       was the thinnest margin of the design.
+     - high
+     - The bitcell is rebalanced (pass gate 0.15/0.25 um, pull-up 0.47/0.13 um), so that
+       a weak sample needs the boost at sf_cold and the read SNM gains about 65 mV. The
+       bank and ballast grew with it (see D1). The candidates are compared in the
+       sizing notes.
+     - ewm at ss_cold and sf_cold and snm at ff_hot and fs_hot, 30 samples each, in the
+       sign-off run, and the trade table of the sizing notes
+   * - G2
+     - CI took 57 minutes on 8 cores. The read bench simulated the whole macro ten
+       times, a margin sample took 8 to 14 transients, and the 150 MHz pattern run
+       started last.
+     - high
+     - The read bench runs on a read slice, the margin search bisects from a fixed
+       bracket in about 8 transients, and the locked rows list the longest runs first.
+     - the clean-clone CI times in the README
+   * - G3
+     - At code 7 the write driver's pull-down and the selected pass gates see vdd plus
+       the boost across their gate oxide (about 1.6 V at ff, 1.32 V) for about 0.5 ns a
+       write, and no document states it.
+     - medium
+     - The datasheet will state the peak oxide voltage and its duration at the fast
+       corners.
+     - not built yet: belongs to the datasheet work, and is on the pending list
+   * - G4
+     - A lone bitcell whose ties sit in separate tie rows has no substrate or well tie,
+       so the kit deck flags LU.b and LU.a and LVS finds a floating well, and no bench
+       could run on the extracted cell.
+     - high
+     - The tile carries its own substrate and NWell ties on its bottom and top edges,
+       shared with the mirrored neighbour, so the lone tile passes DRC and LVS.
+     - the bitcell and gaiter_array configurations (DRC, LVS), and the planted layout
+       fault that drops the substrate tie
+   * - G5
+     - A cell that can't be written towards the inverse, with the checkerboard stored,
+       is the mirror of S1 and needs its own logic-bench case.
+     - medium
+     - The logic bench will hold both cases.
+     - not built yet: the sequencer and its bench are on the pending list
+   * - G6
+     - With a balanced cell the far cell still writes at code 0 at ss_cold at the
+       nominal timing, so a sequencer stuck at code 0 would meet the screen row.
+     - medium
+     - The screen will run at a tester timing with a shorter wordline pulse and boost,
+       chosen so that the weakest passing code at ss_cold lies between 2 and 5.
+     - not built yet: the screen bench is on the pending list
+   * - G7
+     - A read bench on a far slice with only the far wordline driver can't select word 0,
+       so the two-polarity sequence can't run, and with 5 registers on the clock buffer
+       instead of 24 the late-address hazard at ss, 1.08 V, 125 C can't show.
+     - medium
+     - The read slice keeps the clock buffer with all 24 registers, the predecoder and
+       all 16 wordline drivers with their wordlines.
+     - read bench at every corner at -40 and 125 C
+   * - G8
+     - The pattern bench's time-out was 1.5 times its one-core run. With a second load
+       on the same cores, every corner pattern run passed its 45-minute limit and CI
+       ended SIGNOFF FAIL after 96 minutes.
+     - high
+     - Every bench's time-out is at least three times its measured one-core time, and
+       the pattern run itself is cheaper.
+     - the README's table of one-core times and time-outs, and a clean-clone CI run
+   * - G9
+     - The sign-off took about 300 CPU minutes, about 150 minutes on a 2-core machine,
+       past CI's 120-minute limit.
+     - high
+     - A budget of 180 CPU minutes for the whole sign-off, with solver settings measured
+       on a short run, one shared plate driver for the 16 banks (see D1 to D5), the read
+       slice and a margin search of about 8 transients.
+     - the README's table of one-core times and their sum, and a CI run limited to
+       2 cores with taskset
+
+Review of the shared boost driver
+---------------------------------
+
+Moving the plate drivers of the 16 banks into one boost_driver, and enlarging the bank
+with the rebalanced cell, changed the architecture. The change was worked through by
+hand by a reviewer who saw only the specification and the changed plan. Nothing was
+simulated at that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - D1
+     - The unit capacitor doubled while the ballast grew from 30 to 40 fF, so the bank's
+       share of nvss rose. By charge sharing alone code 7 reaches -435 mV at ff, 1.32 V,
+       largest capacitor, and only leakage brings it back at 125 C. At fast, 1.32 V,
+       -40 C the leakage is gone, and the nbl bench gave -378 mV against the -350 mV
+       floor.
+     - high
+     - The ballast is 3.6 x 20 um (about 110 fF) against a 1-2-4 bank of 3.9 um2 units,
+       which brings code 7 to -301 mV at fast, 1.32 V, -40 C.
+     - nbl at ff_hot in the sign-off run, and nbl at the fast-cold crossing
+   * - D2
+     - Sharing the plate drivers removes about 570 transistors, not 700. A pattern run
+       would then take about 17 minutes of one core, over the 15-minute aim, and the
+       sign-off about 200 CPU minutes.
+     - medium
+     - The pattern run's solver settings are measured on a short run, and the measured
+       one-core times are written down.
+     - the README's table of one-core times
+   * - D3
+     - The shared foot line carries 16 footer gates and the six NOR inputs of the plate
+       logic, about 200 fF, and its order against the plates is a race between two
+       thresholds on one net.
+     - medium
+     - One 10.8/5.4 um inverter drives foot from fire, and each plate's NOR reads foot
+       at the driver, so the plates fall one NOR and one pull-down stage (about 0.2 ns
+       at sf_cold) after the footers turn off, and rise through a weak pull-up well after
+       they are back on. A buffered copy of foot for the NORs was tried first and delayed
+       the plates by 0.45 ns at sf_cold (see the failure notes).
+     - write at ss_cold and sf_cold, nbl at ff_hot, and the nvss waveform after fire
+       falls
+   * - D4
+     - A driver 16 times the one-bank size drives about 32 times the old plate load, so
+       the plate edge is about 1.7 times slower.
+     - low
+     - The plate pull-down is 48 um for 16 banks of 3.9 um2 units.
+     - nbl and write
+   * - D5
+     - The far slice's 15 load banks had no bitline on their nvss, so they swing deeper
+       and load the plate lines about 14% less than real columns.
+     - low
+     - Each load bank's nvss carries an estimated 21 fF of bitline and junction
+       capacitance.
+     - write, ewm and nbl on the far slice

@@ -49,8 +49,30 @@ report 0 on every good die. The cause is the weak pull-up against a pass gate wh
 current per micrometre hardly falls with length in this kit. A stronger pull-up
 (0.45/0.13) with a 0.15/0.40 pass gate needs the boost, but sf_cold then writes 70 to
 110 mV harder than ss_cold, and the estimated headroom at sf_cold falls to about the
-specification's 80 mV. The first-cut cell is kept while the corners are closed, and the
-choice stays open.
+specification's 80 mV. The cell was rebalanced later (see the next entries and the sizing
+notes).
+
+Weak samples lift their own boost
+---------------------------------
+
+The first balanced candidate (pass gate 0.15/0.25, pull-up 0.50/0.13) with a bank of twice
+the first-cut size gave a margin of -62 mV at mean - 3 sigma at sf_cold, inside the target
+window, but only 95 mV of headroom against the 110 mV budget (30 samples, ewm bench,
+schematic). A strong sample wrote before the boost fired and saw a default-code level near
+-271 mV. A weak sample was still fighting when the boost fired, and its pull-up current
+through the pass gate lifted the floating nvss to about -164 mV, so the headroom fell
+with the margin. The cure was a larger bank and ballast at the same ratio, which lifts
+more slowly, and a 0.47 um pull-up, which leaves fewer samples fighting.
+
+Code 7 past the floor when fast and cold
+----------------------------------------
+
+With the unit capacitor doubled and a 40 fF ballast, the nbl bench gave -255 mV at ff_hot
+but -378 mV at ff_hot moved to -40 C, past the -350 mV floor. Charge sharing alone takes
+code 7 to about -435 mV at fast, 1.32 V, and at 125 C the junction and pass-gate leakage
+brings it back during the plate edge, which hid the fault at the sign-off corner. The
+ballast grew to 3.6 x 20 um (about 110 fF) against 3.9 um2 units, which gives -301 mV
+there (nbl bench at ff_hot with temp = -40, extracted bitcell).
 
 Boost arrived late and fell short at small vbst
 -----------------------------------------------
@@ -146,3 +168,16 @@ Trapezoidal integration stalls at 150 MHz
 The pattern bench at ss_cold with a 6.667 ns clock stopped at 30.6 ns with "Timestep too
 small" under trapezoidal integration, in the first whole sign-off run. The macro benches
 went back to gear integration, which had run the typical corner in about 30 minutes.
+
+Late plates let a fighting cell lift nvss
+-----------------------------------------
+
+The shared boost driver first gave its plate logic a buffered copy of the footer gate,
+so that the plates could only fall after the footers were off. At sf_cold this put the
+plates 0.45 ns behind the footers. In that time a weak far cell, still fighting the
+write, lifted the floating nvss from +30 to +90 mV, and the boost then reached only
+-100 mV instead of about -210 mV. The headroom of such samples fell to 97 mV, and the
+30-sample headroom at mean - 3 sigma to 92.5 mV (ewm bench, sf_cold, extracted bitcell).
+The plate logic now reads foot at the driver, which puts the plates about 0.2 ns behind
+the footers, and the weakest sample's default-code level is -160 mV (the same sample in
+a scratch run with the default code).

@@ -122,20 +122,156 @@ all at ss_cold, because the short device has the higher threshold. A longer NMOS
 therefore hardly a weaker one. Width is the
 only useful knob for the NMOS pass gate and pull-down.
 
-In the bitcell the pull-down is 1.8 times as wide as the pass gate at the same current
-per um, which sets the read margin below. The pull-up is the minimum width, and at
-105 against 206 uA/um it loses to the pass gate, so the write driver can flip the cell.
+The bitcell is sized by simulation rather than from these tables, because its write
+margin comes from a fight between the pull-up and the pass gate under the real pulse
+and boost (see the next section). The tables still explain two of its choices. A
+longer NMOS is hardly a weaker one, so the 0.15/0.25 um pass gate gives up little
+drive while it raises the read margin. The PMOS carries about half the NMOS current
+per um, so a 0.47 um pull-up is needed before a weak sample stops writing without the
+boost.
 
-The wordline carries 32 pass gates (0.22 um each, about 13 fF) and 16 segments of
-Metal3 (about 9 fF). The 1.5/3.0 um output inverter of the wordline driver lies between
-the 1.2 and 2.4 um rows of delay_ss_cold and drives these 22 fF in about 80 ps. Each
-NAND3 pull-up sees about 8 fF of inverter gate, close to the 0.3/0.6 um row into
-10 fF. The three stacked 1.2 um NMOS act as one 0.4 um device, which at twice the PMOS
-current per um matches a single 0.6 um pull-up.
+The wordline carries 32 pass gates (0.15/0.25 um each, about 10 fF) and 16 tiles whose
+extracted wordline wiring is 1.27 fF each (about 20 fF). The 1.5/3.0 um output
+inverter of the wordline driver lies between the 1.2 and 2.4 um rows of delay_ss_cold
+and drives these 30 fF in about 100 ps. Each NAND3 pull-up sees about 8 fF of inverter
+gate, close to the 0.3/0.6 um row into 10 fF. The three stacked 1.2 um NMOS act as one
+0.4 um device, which at twice the PMOS current per um matches a single 0.6 um pull-up.
 
 Each 1.0 um precharge PMOS gives about 105 uA at ss_cold and returns a 20 fF bitline
 from ground in about 0.2 ns, well inside the 2.87 ns precharge of a 150 MHz cycle. The
 0.5 um equaliser only removes the last tens of millivolts between the two sides.
+
+Balancing the bitcell against the boost
+---------------------------------------
+
+The negative bitline is there to carry the write of a cell sized for read stability.
+The cell is therefore sized so that its extended write margin at sf_cold lies between
+-100 and 0 mV at mean - 3 sigma (a weak sample needs the boost), while the NBL headroom
+stays at least 110 mV and the read SNM at 1.08 V at least 150 mV, both at mean - 3 sigma.
+The pull-down stays 0.40/0.13 um and the pass gate is 0.15/0.25 um, since a longer pass
+gate raises the read SNM and hardly moves the write margin. The pull-up then sets the
+margin, and the bank and ballast set how deep the default code goes and how fast a
+fighting cell lifts it.
+
+Nominal runs first placed the pull-up. Each row below is one ``signoff sim`` run at
+1.08 V (ewm at sf_cold, snm at fs_hot, nbl at ff_hot) on the schematic with estimated
+wires, with the first-cut bank (1.14 um units, 3.6 um square ballast) or a bank twice
+its size (1.61 um units, 5.09 um square ballast).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pull-up (um)
+     - Bank
+     - Read SNM (mV)
+     - Margin (mV)
+     - Default-code level (mV)
+     - Headroom (mV)
+     - Code 7 at ff_hot (mV)
+   * - 0.40
+     - first cut
+     - 228.5
+     - +113.8
+     - -224.8
+     - 338.6
+     - -274.6
+   * - 0.50
+     - first cut
+     - 236.4
+     - +52.7
+     - -224.5
+     - 277.2
+     - -192.4
+   * - 0.55
+     - first cut
+     - 239.8
+     - +25.6
+     - -93.8
+     - 119.3
+     - -191.2
+   * - 0.50
+     - twice
+     - 236.4
+     - +52.9
+     - -268.8
+     - 321.7
+     - -262.8
+   * - 0.55
+     - twice
+     - 239.8
+     - +25.8
+     - -183.9
+     - 209.6
+     - -261.5
+
+The 0.55 um rows show the effect that the extended write margin exists to catch. The
+cell is still fighting when the boost fires, its current lifts the floating nvss, and
+the level at the default code rises from about -225 to -94 mV.
+
+The candidates were then run with 30 mismatch samples. Every figure is the mean - 3
+sigma of the samples, from ``signoff sim signoff/gaiter_bitline.toml ewm`` (or snm) at
+the corner named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Pull-up (um)
+     - Bank unit and ballast (um)
+     - Read SNM, fs_hot (mV)
+     - Margin, sf_cold (mV)
+     - Headroom, sf_cold (mV)
+     - Outcome
+   * - 1
+     - 0.50
+     - 1.61 square, 5.09 square, plate drivers in every bank
+     - 201.0
+     - -62.5
+     - 94.8
+     - headroom below 110 mV, schematic with estimated wires
+   * - 2
+     - 0.45
+     - 1.61 square, 5.09 square, shared driver
+     - not run
+     - -18.1
+     - 223.3
+     - code 7 reaches -378 mV at fast, 1.32 V, -40 C (review finding D1), schematic
+   * - 3
+     - 0.45
+     - 1.97 square, 3.6 x 16.4, shared driver
+     - not run
+     - -8.5
+     - 230.1
+     - 15 of 30 samples run, margin close to the top of the window, schematic
+   * - 4
+     - 0.47
+     - 1.97 square, 3.6 x 16.4, shared driver
+     - not run
+     - -26.8
+     - 200.6
+     - 24 of 30 samples run, code 7 at fast, 1.32 V, -40 C at -334 mV, schematic
+   * - 5
+     - 0.47
+     - 1.97 square, 3.6 x 20, plates behind a buffered copy of foot
+     - 202.3
+     - -37.4
+     - 92.5
+     - late plates let weak samples lift nvss, extracted bitcell
+   * - 6
+     - 0.47
+     - 1.97 square, 3.6 x 20, plates on foot
+     - 202.3
+     - -19.4
+     - 148.3
+     - chosen, extracted bitcell
+
+Attempts 3 and 4 were stopped early once the trend was clear, and their figures are
+over the samples named. The read SNM of attempts 5 and 6 is the same run, since the
+cell did not change between them (snm bench, 30 samples, 202.3 mV at fs_hot and
+208.2 mV at ff_hot). The chosen cell (attempt 6) has a margin of +58.7 mV mean and
+26.0 mV sigma at sf_cold, so about one sample in eight needs the boost to write, and
+its weakest sample writes at +0.2 mV and keeps 128 mV of headroom. The figures of the
+chosen cell at every corner are those of the sign-off run in the README.
 
 Read noise margin of the bitcell
 --------------------------------

@@ -13,7 +13,7 @@ from gaiter.waveform import wrong_bits as waveform_bits
 
 FAR_WORD = stimulus.WORDS - 1
 FAR_BIT = stimulus.BITS - 1
-COLUMNS = ["v(clk)"] + [f"v(dout{bit})" for bit in range(stimulus.BITS)]
+COLUMNS = ["v(clk)", f"v(dout{FAR_BIT})"]
 
 # clock edge search window
 EDGE_EARLY_NS = 0.5
@@ -23,7 +23,7 @@ ReadError = WaveformError
 
 
 def read_table(path, columns=COLUMNS):
-    """Time and the clock and data columns of the read run."""
+    """Time and the clock and far-bit columns of the read run."""
     return waveform_table(path, columns)
 
 
@@ -49,23 +49,25 @@ def clock_edge(times, clock, vdd, cycle_index, period_ns):
     return rising[0]
 
 
-def wrong_bits(times, outputs, vdd, cycle_index, period_ns, data):
-    """Bits of dout that are wrong or between 10% and 90% of vdd at the end of the read."""
-    return waveform_bits(times, outputs, vdd, strobe(cycle_index, period_ns), data)
+def wrong_level(times, far_bit, vdd, cycle_index, period_ns, data):
+    """Level of the far bit if it is wrong or between 10% and 90% of vdd at the end of the read, else None."""
+    wrong = waveform_bits(times, far_bit[:, np.newaxis], vdd, strobe(cycle_index, period_ns), data >> FAR_BIT & 1)
+    return wrong[0][1] if wrong else None
 
 
-def access_times(times, clock, outputs, period_ns, vdd, cycles):
-    """(cycle index, direction, access in ns) of every far-word read, after every read has been checked bit by bit."""
+def access_times(times, clock, far_bit, period_ns, vdd, cycles):
+    """(cycle index, direction, access in ns) of every far-word read, after the far bit of every read has been checked."""
     reads = stimulus.expected_reads(cycles)
     if not any(address == FAR_WORD for _, address, _ in reads):
         raise ReadError("the sequence never reads the far word")
     require_strobe(times, reads[-1][0], period_ns)
 
-    # check every bit of every read
+    # check the far bit of every read
     failures = []
     for index, address, data in reads:
-        for bit, level in wrong_bits(times, outputs, vdd, index, period_ns, data):
-            failures.append(f"cycle {index} word {address} bit {bit} expected {data >> bit & 1}, read {level:.3f} V")
+        level = wrong_level(times, far_bit, vdd, index, period_ns, data)
+        if level is not None:
+            failures.append(f"cycle {index} word {address} bit {FAR_BIT} expected {data >> FAR_BIT & 1}, read {level:.3f} V")
     if failures:
         raise ReadError("wrong read data: " + "; ".join(failures))
 
@@ -76,7 +78,7 @@ def access_times(times, clock, outputs, period_ns, vdd, cycles):
             continue
         edge = clock_edge(times, clock, vdd, index, period_ns)
         direction = 1 if data >> FAR_BIT & 1 else -1
-        window = [(time, sense) for time, sense in crossings(times, outputs[:, FAR_BIT], vdd / 2) if edge < time <= strobe(index, period_ns)]
+        window = [(time, sense) for time, sense in crossings(times, far_bit, vdd / 2) if edge < time <= strobe(index, period_ns)]
         if not window:
             raise ReadError(f"cycle {index}: dout{FAR_BIT} makes no edge after the clock")
         time, sense = window[-1]
@@ -93,7 +95,7 @@ def main():
         times, table = read_table(folder / "read.txt")
         period = read_period(folder / "period.txt")
         print(f"read: {len(times)} points over {times[-1] * 1e9:.1f} ns at a {period:g} ns period")
-        timed = access_times(times, table[:, 0], table[:, 1:], period, vdd, stimulus.read_cycles())
+        timed = access_times(times, table[:, 0], table[:, 1], period, vdd, stimulus.read_cycles())
     except (KeyError, ValueError, ReadError) as error:
         print(f"read: no figure, {error}", file=sys.stderr)
         return 1

@@ -16,17 +16,54 @@ cwire_pre_b pre_b vss 9f
 cwire_wl_b wl_b vss 9f
 cwire_we_en we_en vss 9f
 cwire_fire fire vss 9f
+cwire_foot foot vss 9f
+cwire_plate0 plate0 vss 9f
+cwire_plate1 plate1 vss 9f
+cwire_plate2 plate2 vss 9f
 
-* inputs of the 15 write drivers and banks left out
+* inputs of the 15 write drivers left out
 xwe_load_p vdd we_en vdd vdd sg13_lv_pmos w=9.0u l=0.13u as=2.16p ad=2.16p ps=19.8u pd=19.8u $ 0.6 um of each type for each of 15 drivers
 xwe_load_n vss we_en vss vss sg13_lv_nmos w=9.0u l=0.13u as=2.16p ad=2.16p ps=19.8u pd=19.8u
-xfire_load_p vdd fire vdd vdd sg13_lv_pmos w=12.0u l=0.13u as=2.88p ad=2.88p ps=26.5u pd=26.5u $ footer inverter of each of 15 banks
-xfire_load_n vss fire vss vss sg13_lv_nmos w=6.0u l=0.13u as=1.44p ad=1.44p ps=13.5u pd=13.5u
 
 * far column periphery
 xpre bl blb pre_b vdd precharge
 xwd bl blb d we_en nvss vdd vss write_driver
-xbank nvss fire code0 code1 code2 vbst vfoot vdd vss boost_bank
+xdriver fire code0 code1 code2 foot plate0 plate1 plate2 vbst vdd vss boost_driver
+xbank nvss foot plate0 plate1 plate2 vfoot vss boost_bank
+
+* banks of the other 15 columns on the shared lines
+* Each written bitline is an estimated 21 fF on its nvss, as the bitline and junctions of a
+* 16-cell column.
+xbank_load0 nvss_load0 foot plate0 plate1 plate2 vss vss boost_bank
+cbl_load0 nvss_load0 vss 21f
+xbank_load1 nvss_load1 foot plate0 plate1 plate2 vss vss boost_bank
+cbl_load1 nvss_load1 vss 21f
+xbank_load2 nvss_load2 foot plate0 plate1 plate2 vss vss boost_bank
+cbl_load2 nvss_load2 vss 21f
+xbank_load3 nvss_load3 foot plate0 plate1 plate2 vss vss boost_bank
+cbl_load3 nvss_load3 vss 21f
+xbank_load4 nvss_load4 foot plate0 plate1 plate2 vss vss boost_bank
+cbl_load4 nvss_load4 vss 21f
+xbank_load5 nvss_load5 foot plate0 plate1 plate2 vss vss boost_bank
+cbl_load5 nvss_load5 vss 21f
+xbank_load6 nvss_load6 foot plate0 plate1 plate2 vss vss boost_bank
+cbl_load6 nvss_load6 vss 21f
+xbank_load7 nvss_load7 foot plate0 plate1 plate2 vss vss boost_bank
+cbl_load7 nvss_load7 vss 21f
+xbank_load8 nvss_load8 foot plate0 plate1 plate2 vss vss boost_bank
+cbl_load8 nvss_load8 vss 21f
+xbank_load9 nvss_load9 foot plate0 plate1 plate2 vss vss boost_bank
+cbl_load9 nvss_load9 vss 21f
+xbank_load10 nvss_load10 foot plate0 plate1 plate2 vss vss boost_bank
+cbl_load10 nvss_load10 vss 21f
+xbank_load11 nvss_load11 foot plate0 plate1 plate2 vss vss boost_bank
+cbl_load11 nvss_load11 vss 21f
+xbank_load12 nvss_load12 foot plate0 plate1 plate2 vss vss boost_bank
+cbl_load12 nvss_load12 vss 21f
+xbank_load13 nvss_load13 foot plate0 plate1 plate2 vss vss boost_bank
+cbl_load13 nvss_load13 vss 21f
+xbank_load14 nvss_load14 foot plate0 plate1 plate2 vss vss boost_bank
+cbl_load14 nvss_load14 vss 21f
 xsa bl blb vss sa_out vdd vss sense_amp $ sense enable held low, as in a write cycle
 
 * far column, row 0 next to the periphery
@@ -178,42 +215,74 @@ xpg_bl  bl  vss vss vss sg13_lv_nmos w=3.3u l=0.14u as=0.39p ad=0.48p ps=6.9u pd
 xpg_blb blb vss vss vss sg13_lv_nmos w=3.3u l=0.14u as=0.39p ad=0.48p ps=6.9u pd=7.65u
 .ends side_column
 
-* 16 bitline pitches
+* 16 bitline pitches, each with the wiring capacitance of one extracted tile (0.48 fF)
 .subckt bitline_run a b vss
 xw0 a n0 vss bitline_wire
+cw0 n0 vss 0.48f
 xw1 n0 n1 vss bitline_wire
+cw1 n1 vss 0.48f
 xw2 n1 n2 vss bitline_wire
+cw2 n2 vss 0.48f
 xw3 n2 n3 vss bitline_wire
+cw3 n3 vss 0.48f
 xw4 n3 n4 vss bitline_wire
+cw4 n4 vss 0.48f
 xw5 n4 n5 vss bitline_wire
+cw5 n5 vss 0.48f
 xw6 n5 n6 vss bitline_wire
+cw6 n6 vss 0.48f
 xw7 n6 n7 vss bitline_wire
+cw7 n7 vss 0.48f
 xw8 n7 n8 vss bitline_wire
+cw8 n8 vss 0.48f
 xw9 n8 n9 vss bitline_wire
+cw9 n9 vss 0.48f
 xw10 n9 n10 vss bitline_wire
+cw10 n10 vss 0.48f
 xw11 n10 n11 vss bitline_wire
+cw11 n11 vss 0.48f
 xw12 n11 n12 vss bitline_wire
+cw12 n12 vss 0.48f
 xw13 n12 n13 vss bitline_wire
+cw13 n13 vss 0.48f
 xw14 n13 n14 vss bitline_wire
+cw14 n14 vss 0.48f
 xw15 n14 b vss bitline_wire
+cw15 b vss 0.48f
 .ends bitline_run
 
-* 16 wordline pitches
+* 16 wordline pitches, each with the wiring capacitance of one extracted tile (1.27 fF)
 .subckt wordline_run a b vss
 xw0 a n0 vss wordline_wire
+cw0 n0 vss 1.27f
 xw1 n0 n1 vss wordline_wire
+cw1 n1 vss 1.27f
 xw2 n1 n2 vss wordline_wire
+cw2 n2 vss 1.27f
 xw3 n2 n3 vss wordline_wire
+cw3 n3 vss 1.27f
 xw4 n3 n4 vss wordline_wire
+cw4 n4 vss 1.27f
 xw5 n4 n5 vss wordline_wire
+cw5 n5 vss 1.27f
 xw6 n5 n6 vss wordline_wire
+cw6 n6 vss 1.27f
 xw7 n6 n7 vss wordline_wire
+cw7 n7 vss 1.27f
 xw8 n7 n8 vss wordline_wire
+cw8 n8 vss 1.27f
 xw9 n8 n9 vss wordline_wire
+cw9 n9 vss 1.27f
 xw10 n9 n10 vss wordline_wire
+cw10 n10 vss 1.27f
 xw11 n10 n11 vss wordline_wire
+cw11 n11 vss 1.27f
 xw12 n11 n12 vss wordline_wire
+cw12 n12 vss 1.27f
 xw13 n12 n13 vss wordline_wire
+cw13 n13 vss 1.27f
 xw14 n13 n14 vss wordline_wire
+cw14 n14 vss 1.27f
 xw15 n14 b vss wordline_wire
+cw15 b vss 1.27f
 .ends wordline_run

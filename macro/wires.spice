@@ -1,17 +1,14 @@
-* Estimated wire segments
+* Estimated wire resistance
 
-* bitline, one cell pitch of Metal2
-* 2.0 um at 2.54 ohm/um and 0.169 fF/um, the kit flow's Metal2 figures
+* The drawn bitcell tile carries the bitline and wordline capacitance, and extraction
+* gives capacitance only, so these segments keep just the resistance of one pitch.
+
+* bitline, one 2.99 um cell pitch of Metal2 at 2.54 ohm/um, the kit flow's figure
 .subckt bitline_wire a b vss
-rw a b 5.1
-cw1 a vss 0.17f
-cw2 b vss 0.17f
+rw a b 7.6
 .ends bitline_wire
 
-* wordline, one cell pitch of Metal3
-* 3.0 um at 1.54 ohm/um and 0.183 fF/um
+* wordline, one 2.92 um cell pitch of Metal3 at 1.54 ohm/um
 .subckt wordline_wire a b vss
-rw a b 4.6
-cw1 a vss 0.275f
-cw2 b vss 0.275f
+rw a b 4.5
 .ends wordline_wire

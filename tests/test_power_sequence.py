@@ -1,4 +1,4 @@
-"""Power and read sequence tests against the decks' start content"""
+"""Power and pattern sequence tests against the decks' start content"""
 
 import pathlib
 import re
@@ -38,7 +38,7 @@ def test_power_reads_toggle_every_output():
         assert before ^ after == 0xFFFF
 
 
-@pytest.mark.parametrize("deck, sequence", [("power.sp", stimulus.power_cycles), ("read.sp", stimulus.read_cycles)])
+@pytest.mark.parametrize("deck, sequence", [("power.sp", stimulus.power_cycles), ("pattern.sp", stimulus.pattern_cycles)])
 def test_every_write_flips_every_cell(deck, sequence):
     stored = start_content(deck)
     for cycle in sequence():
@@ -51,14 +51,6 @@ def test_idle_read_differs_from_first_read_in_power():
     stored = start_content("power.sp")
     first = stimulus.expected_reads(stimulus.power_cycles())[0][2]
     assert stored[0] ^ first == 0xFFFF
-
-
-def test_first_far_read_sees_every_other_cell_opposing():
-    stored = start_content("read.sp")
-    far = stimulus.WORDS - 1
-    index, _, data = [read for read in stimulus.expected_reads(stimulus.read_cycles()) if read[1] == far][0]
-    for word in range(1, far):
-        assert stored[word] ^ data == 0xFFFF
 
 
 def test_leak_deck_sets_every_cell():
