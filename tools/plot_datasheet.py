@@ -24,7 +24,7 @@ NODES = {
     "v(xslice.xcell15_15.qb)": "far cell qb",
 }
 PLOTS = [
-    ("write", "ss_cold", "ss_cold_temp_-40", "Far-cell write at the default code, ss_cold, -40 C"),
+    ("write", "sf_cold", "sf_cold_temp_125", "Far-cell write at the default code, sf_cold, 125 C"),
     ("nbl", "ff_hot", "ff_hot", "Code 7, ff_hot"),
 ]
 
@@ -61,7 +61,7 @@ def plot(path, title, out):
         axis.plot(table[:, 0] * 1e9, table[:, column], label=NODES.get(name.lower(), name), linewidth=1)
     axis.set_xlabel("time from the clock edge (ns)")
     axis.set_ylabel("V")
-    axis.set_title(f"{title} (schematic)", fontsize=9)
+    axis.set_title(f"{title} (extracted bitcell)", fontsize=9)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7, loc="center right")
     figure.tight_layout()
