@@ -42,17 +42,247 @@ Results
      - Limit
      - Result
      - Netlist
-   * - fast_hot_low
-     - ff, 1.08 V, 125 C
+   * - ss_cold
+     - ss, 1.08 V, -40 C, res wcs, cap bcs, hbt wcs
      - snm
      - snm.read_mv
-     - 96 mV
+     - 267.4 mV
      - at least 100 mV (rsnm)
-     - missed (nominal)
-     - schematic
+     - met (nominal)
+     - extracted
+   * - ss_cold
+     - ss, 1.08 V, -40 C, res wcs, cap bcs, hbt wcs
+     - write
+     - write.flip_ns
+     - 0.326 ns
+     - at most 3 ns (write_far)
+     - met
+     - extracted bitcell, schematic rest
+   * - ss_cold
+     - ss, 1.08 V, -40 C, res wcs, cap bcs, hbt wcs
+     - nbl
+     - nbl.vbl_min_mv
+     - -239.7 mV
+     - at least -350 mV (nbl_floor)
+     - met
+     - extracted bitcell, schematic rest
+   * - ss_cold
+     - ss, 1.08 V, -40 C, res wcs, cap bcs, hbt wcs
+     - nbl
+     - nbl.dip_mv
+     - 5.5 mV
+     - at most 150 mV (nbl_disturb)
+     - met
+     - extracted bitcell, schematic rest
+   * - ss_cold
+     - ss, 1.08 V, -40 C, res wcs, cap bcs, hbt wcs
+     - read
+     - read.access_ns
+     - 3.383 ns
+     - at most 4.5 ns (read_access)
+     - met
+     - extracted bitcell, schematic rest
+   * - slow_hot
+     - ss, 1.08 V, 125 C, res wcs, cap bcs, hbt wcs
+     - snm
+     - snm.read_mv
+     - 267.3 mV
+     - at least 100 mV (rsnm)
+     - met (nominal)
+     - extracted
+   * - slow_hot
+     - ss, 1.08 V, 125 C, res wcs, cap bcs, hbt wcs
+     - write
+     - write.flip_ns
+     - 0.5744 ns
+     - at most 3 ns (write_far)
+     - met
+     - extracted bitcell, schematic rest
+   * - slow_hot
+     - ss, 1.08 V, 125 C, res wcs, cap bcs, hbt wcs
+     - nbl
+     - nbl.vbl_min_mv
+     - -235.2 mV
+     - at least -350 mV (nbl_floor)
+     - met
+     - extracted bitcell, schematic rest
+   * - slow_hot
+     - ss, 1.08 V, 125 C, res wcs, cap bcs, hbt wcs
+     - nbl
+     - nbl.dip_mv
+     - 5.843 mV
+     - at most 150 mV (nbl_disturb)
+     - met
+     - extracted bitcell, schematic rest
+   * - slow_hot
+     - ss, 1.08 V, 125 C, res wcs, cap bcs, hbt wcs
+     - read
+     - read.access_ns
+     - 3.349 ns
+     - at most 4.5 ns (read_access)
+     - met
+     - extracted bitcell, schematic rest
+   * - fast_hot_low
+     - ff, 1.08 V, 125 C, res bcs, cap wcs, hbt bcs
+     - snm
+     - snm.read_mv
+     - 240.3 mV
+     - at least 100 mV (rsnm)
+     - met (nominal)
+     - extracted
+   * - fast_hot_low
+     - ff, 1.08 V, 125 C, res bcs, cap wcs, hbt bcs
+     - write
+     - write.flip_ns
+     - 0.4671 ns
+     - at most 3 ns (write_far)
+     - met
+     - extracted bitcell, schematic rest
+   * - fast_hot_low
+     - ff, 1.08 V, 125 C, res bcs, cap wcs, hbt bcs
+     - nbl
+     - nbl.vbl_min_mv
+     - -236.1 mV
+     - at least -350 mV (nbl_floor)
+     - met
+     - extracted bitcell, schematic rest
+   * - fast_hot_low
+     - ff, 1.08 V, 125 C, res bcs, cap wcs, hbt bcs
+     - nbl
+     - nbl.dip_mv
+     - 6.015 mV
+     - at most 150 mV (nbl_disturb)
+     - met
+     - extracted bitcell, schematic rest
+   * - fast_hot_low
+     - ff, 1.08 V, 125 C, res bcs, cap wcs, hbt bcs
+     - read
+     - read.access_ns
+     - 3.059 ns
+     - at most 4.5 ns (read_access)
+     - met
+     - extracted bitcell, schematic rest
+   * - fast_cold_high
+     - ff, 1.32 V, -40 C, res bcs, cap wcs, hbt bcs
+     - snm
+     - snm.read_mv
+     - 315.6 mV
+     - at least 100 mV (rsnm)
+     - met (nominal)
+     - extracted
+   * - fast_cold_high
+     - ff, 1.32 V, -40 C, res bcs, cap wcs, hbt bcs
+     - write
+     - write.flip_ns
+     - 0.2156 ns
+     - at most 3 ns (write_far)
+     - met
+     - extracted bitcell, schematic rest
+   * - fast_cold_high
+     - ff, 1.32 V, -40 C, res bcs, cap wcs, hbt bcs
+     - nbl
+     - nbl.vbl_min_mv
+     - -300.9 mV
+     - at least -350 mV (nbl_floor)
+     - met
+     - extracted bitcell, schematic rest
+   * - fast_cold_high
+     - ff, 1.32 V, -40 C, res bcs, cap wcs, hbt bcs
+     - nbl
+     - nbl.dip_mv
+     - 7.694 mV
+     - at most 150 mV (nbl_disturb)
+     - met
+     - extracted bitcell, schematic rest
+   * - fast_cold_high
+     - ff, 1.32 V, -40 C, res bcs, cap wcs, hbt bcs
+     - read
+     - read.access_ns
+     - 2.864 ns
+     - at most 4.5 ns (read_access)
+     - met
+     - extracted bitcell, schematic rest
+   * - fast_small_cap
+     - ff, 1.32 V, 125 C, res wcs, cap bcs, hbt wcs
+     - snm
+     - snm.read_mv
+     - 300.4 mV
+     - at least 100 mV (rsnm)
+     - met (nominal)
+     - extracted
+   * - fast_small_cap
+     - ff, 1.32 V, 125 C, res wcs, cap bcs, hbt wcs
+     - write
+     - write.flip_ns
+     - 0.8764 ns
+     - at most 3 ns (write_far)
+     - met
+     - extracted bitcell, schematic rest
+   * - fast_small_cap
+     - ff, 1.32 V, 125 C, res wcs, cap bcs, hbt wcs
+     - nbl
+     - nbl.vbl_min_mv
+     - -195.1 mV
+     - at least -350 mV (nbl_floor)
+     - met
+     - extracted bitcell, schematic rest
+   * - fast_small_cap
+     - ff, 1.32 V, 125 C, res wcs, cap bcs, hbt wcs
+     - nbl
+     - nbl.dip_mv
+     - 7.363 mV
+     - at most 150 mV (nbl_disturb)
+     - met
+     - extracted bitcell, schematic rest
+   * - fast_small_cap
+     - ff, 1.32 V, 125 C, res wcs, cap bcs, hbt wcs
+     - read
+     - read.access_ns
+     - 2.908 ns
+     - at most 4.5 ns (read_access)
+     - met
+     - extracted bitcell, schematic rest
+   * - slow_large_cap
+     - ss, 1.08 V, -40 C, res bcs, cap wcs, hbt bcs
+     - snm
+     - snm.read_mv
+     - 267.4 mV
+     - at least 100 mV (rsnm)
+     - met (nominal)
+     - extracted
+   * - slow_large_cap
+     - ss, 1.08 V, -40 C, res bcs, cap wcs, hbt bcs
+     - write
+     - write.flip_ns
+     - 0.3276 ns
+     - at most 3 ns (write_far)
+     - met
+     - extracted bitcell, schematic rest
+   * - slow_large_cap
+     - ss, 1.08 V, -40 C, res bcs, cap wcs, hbt bcs
+     - nbl
+     - nbl.vbl_min_mv
+     - -245.8 mV
+     - at least -350 mV (nbl_floor)
+     - met
+     - extracted bitcell, schematic rest
+   * - slow_large_cap
+     - ss, 1.08 V, -40 C, res bcs, cap wcs, hbt bcs
+     - nbl
+     - nbl.dip_mv
+     - 5.601 mV
+     - at most 150 mV (nbl_disturb)
+     - met
+     - extracted bitcell, schematic rest
+   * - slow_large_cap
+     - ss, 1.08 V, -40 C, res bcs, cap wcs, hbt bcs
+     - read
+     - read.access_ns
+     - 3.383 ns
+     - at most 4.5 ns (read_access)
+     - met
+     - extracted bitcell, schematic rest
 
-The following rows were missed:
-
-- snm.read_mv at fast_hot_low: 96 mV, limit at least 100 mV (rsnm)
+Every row was met at every crossing.
 
 Every run gave its figures.

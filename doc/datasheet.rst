@@ -2,10 +2,11 @@ gaiter-bitline datasheet
 ========================
 
 gaiter-bitline is a 16-word by 16-bit single-port 6T SRAM on IHP SG13G2 low-voltage
-devices, with a negative-bitline write assist. Every figure on this page is from
-ngspice on the schematic with estimated wire loads (no layout has been drawn), and
-names the bench and corner that produced it. The runs are `signoff sim` runs of the
-project's configuration unless a line says otherwise.
+devices, with a negative-bitline write assist. Every figure on this page is from ngspice
+and names the bench and corner that produced it. The bitcell in every bench is the
+extracted netlist of the drawn tile (capacitance only), and the periphery is simulated
+from its schematic with estimated wire loads. Unless a line says otherwise, the figures
+come from the clean-clone CI run of ``signoff run`` on 8 cores.
 
 Operation
 ---------
@@ -13,8 +14,9 @@ Operation
 A rising clk edge registers addr, din, we and code. Four phase inputs from outside then
 time the cycle. While pre_n is low the bitlines are precharged and equalised. While
 wl_en is high the addressed wordline is on. In a write cycle the write driver of every
-column pulls one bitline to the column's nvss node, and nbl_en fires the column's boost
-bank, which drives nvss below ground by an amount set by code. In a read cycle sa_en
+column pulls one bitline to the column's nvss node, and nbl_en fires the boost, which
+drives every column's nvss below ground by an amount set by code. One boost driver
+swings the three plate lines that all 16 banks share. In a read cycle sa_en
 fires the sense amplifiers, and dout holds the read data until the next read.
 
 Ports
@@ -97,86 +99,87 @@ Measured figures
      - Limit
      - Result
      - Run
-   * - checkerboard and inverse, 256 cells, 100 and 150 MHz
+   * - checkerboard and inverse, 256 cells
      - 0 bits
-     - 0 bits
-     - pattern, tt, schematic
+     - 0 bits at every corner, and at 150 MHz at ss_cold
+     - pattern
    * - read access, far word and bit
      - 4.5 ns
-     - 3.06 (tt), 3.39 (ss_cold), 3.21 (sf_cold), 3.18 (fs_hot), 2.91 (ff_hot)
-     - read, worst of -40 and 125 C, schematic
-   * - far-cell write, default code
+     - 3.06 (tt), 3.38 (ss_cold), 3.22 (sf_cold), 3.18 (fs_hot), 2.91 (ff_hot)
+     - read on the read slice, worst of -40 and 125 C
+   * - far-cell write, default code 6
      - 3.0 ns
-     - 0.09 (tt), 0.14 (ss_cold), 0.12 (sf_cold), 0.07 (ff_hot), 0.10 (fs_hot)
-     - write, worst of -40 and 125 C, schematic, CI sign-off run
+     - 0.89 (tt), 0.57 (ss_cold), 1.06 (sf_cold), 0.28 (fs_hot), 0.87 (ff_hot)
+     - write on the far slice, worst of -40 and 125 C
    * - bitline low level at code 7
      - -350 mV or higher
-     - -278 mV (tt), -296 mV (ff_hot)
-     - nbl, schematic
+     - -208 mV (ff_hot)
+     - nbl on the far slice
    * - unselected high-node dip at code 7
      - 150 mV
-     - 11.4 mV (ff_hot)
-     - nbl, ff_hot, schematic
+     - 7.5 mV (ff_hot)
+     - nbl on the far slice
    * - NBL headroom
      - 80 mV (mean - 3 sigma)
-     - 397 mV (ss_cold), 366 mV (sf_cold), 30 samples each
-     - ewm, mean - 3 sigma, schematic, CI sign-off run
-   * - NBL headroom, nominal
+     - 267 mV (ss_cold), 148 mV (sf_cold), 30 samples each
+     - ewm on the far slice
+   * - extended write margin at sf_cold
+     - none (the target is -100 to 0 mV at mean - 3 sigma)
+     - +58.7 mV mean, 26.0 mV sigma, -19.4 mV at mean - 3 sigma
+     - ewm, 30 samples
+   * - bitline level at the default code, sf_cold
      -
-     - 466 mV (ss_cold), 432 mV (sf_cold)
-     - ewm, no mismatch, schematic
-   * - extended write margin, nominal
-     -
-     - +259 mV (ss_cold), +222 mV (sf_cold)
-     - ewm, no mismatch, schematic
-   * - bitline level at the default code, nominal
-     -
-     - -207 mV (ss_cold), -211 mV (sf_cold)
-     - ewm, no mismatch, schematic
+     - -202.6 mV mean, -128 mV in the weakest sample
+     - ewm, 30 samples
    * - read static noise margin at 1.08 V
      - 100 mV (mean - 3 sigma)
-     - 144 mV (ff_hot), 136 mV (fs_hot), 190 mV (tt)
-     - snm, 30 samples each, schematic, CI sign-off run (tt from a bench run)
+     - 209.8 mV (ff_hot), 202.3 mV (fs_hot), 30 samples each
+     - snm on the extracted tile
    * - supply power, alternating writes and reads
      - 600 uW
-     - 324 uW
-     - power, tt, schematic
+     - 392 uW (tt)
+     - power
    * - standby leakage (stretch)
      - 1 uA
-     - 8.6 uA, not met
-     - leak, ff_hot, schematic
+     - 14.5 uA (ff_hot), not met
+     - leak
 
 Boost levels
 ------------
 
 The boost level at one code is the driver swing times the selected share of the bank over
-the whole nvss capacitance. A scratch sweep of the nbl bench over codes 0 to 7 at ss_cold
-(not a bench of the configuration) gave -17 to -237 mV, about 31.5 mV a code, with the
-default code 6 at -207 mV. At ff_hot code 7 reaches -296 mV, about 40 mV a code.
+the whole nvss capacitance (bank, 110 fF ballast, bitline and junctions). Each bank has
+1-2-4 units of 3.9 um2 on the shared plate lines. At ff_hot code 7 reaches -208 mV on the
+far slice while the far cell is being written, because the pass-gate and junction leakage
+at 125 C pulls nvss back during the plate edge. Charge sharing alone would go deeper,
+and at fast, 1.32 V, -40 C, where that leakage is gone, code 7 reaches -301 mV (nbl bench
+with temp = -40, listed in the crossings). A sweep of every code at every corner is not
+recorded yet.
 
 Waveforms
 ---------
 
 The two plots are made by tools/plot_datasheet.py (`make plots`), which reruns the write
-bench at ss_cold, -40 C and the nbl bench at ff_hot on the schematic with the plotted
-nodes saved.
+bench at sf_cold, 125 C and the nbl bench at ff_hot with the plotted nodes saved.
 
-.. image:: plots/write_ss_cold.png
+.. image:: plots/write_sf_cold.png
 
-At ss_cold the far cell flips about 0.1 ns after its wordline rises, before the boost
-arrives at about 2.5 ns, so the default code adds margin but is not needed at the
-nominal point. The boost then decays in about 0.3 ns, because the written cell drains
-the bitline through its pass gate and pull-down.
+At sf_cold and 125 C the nominal far cell does not flip while the written bitline sits at
+about +30 mV behind the write driver and the footer. The boost arrives at about 2.3 ns
+and takes the bitline to about -150 mV, and the cell flips 0.3 ns later, 1.06 ns after
+its wordline rose. The boost then decays towards ground, since the footer is off and the
+bitline junctions leak at 125 C.
 
 .. image:: plots/nbl_ff_hot.png
 
-At ff_hot code 7 takes the written bitline to -296 mV. When the boost is released, nvss
-rises by about 0.2 V for a few hundred picoseconds, after the wordline is off.
+At ff_hot code 7 takes the written bitline to -208 mV, and the far cell flips with the
+boost. When the boost is released after the wordline has fallen, nvss rises by about
+0.12 V for a few hundred picoseconds, while the footers are already on.
 
 Known limitations
 -----------------
 
-The first-cut bitcell writes the far cell without any boost at every corner, with an
-extended write margin of about +220 mV at sf_cold. The weakest passing code of the margin
-screen would then be 0 on every good die. The standby leakage misses its stretch limit,
-mostly through the array's own leakage at 125 C.
+The standby leakage misses its stretch limit of 1 uA at ff_hot (14.5 uA). The 24 kit
+registers alone leak about 2.7 uA, so the stretch row needs power gating of the periphery
+or higher-threshold devices. The margin screen, the model and the peak oxide voltage at
+code 7 are not built or stated yet, and are on the pending list.

@@ -228,8 +228,10 @@ simulated at that review.
        would then take about 17 minutes of one core, over the 15-minute aim, and the
        sign-off about 200 CPU minutes.
      - medium
-     - The pattern run's solver settings are measured on a short run, and the measured
-       one-core times are written down.
+     - The pattern run's solver settings were measured on a 6-cycle run, and none was
+       kept, since each moved the dout edges by 14 to 32 ps at some corner. A pattern run
+       takes about 26 minutes of one core, and the sign-off about 227 CPU minutes, so the
+       budget stays unmet and is listed in signoff/pending.
      - the README's table of one-core times
    * - D3
      - The shared foot line carries 16 footer gates and the six NOR inputs of the plate

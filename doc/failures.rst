@@ -181,3 +181,32 @@ write, lifted the floating nvss from +30 to +90 mV, and the boost then reached o
 The plate logic now reads foot at the driver, which puts the plates about 0.2 ns behind
 the footers, and the weakest sample's default-code level is -160 mV (the same sample in
 a scratch run with the default code).
+
+Pattern run stalls once the wire capacitance moves into the tile
+-----------------------------------------------------------------
+
+With the estimated wire capacitance taken out of macro/wires.spice, a 6-cycle copy of the
+pattern bench at tt stopped at 0.56 ns with "Timestep too small" on pre_n. The pattern
+bench had no .ic lines, so all 256 cells started at their metastable point, and the
+bitlines no longer carried the capacitance that had damped them. The pattern bench now
+starts every cell at the inverse of the checkerboard, so that the first pass flips every
+cell, and it ran at every corner and at 150 MHz in the CI run.
+
+Array configuration had no bench
+--------------------------------
+
+The array's configuration of kind analog passed DRC and LVS, but signoff failed its spec
+check with "no binding row is measured by a bench", because an area row alone is not
+measured by a bench. The array now has benches/array.sp, which measures the capacitance
+of its far bitline. Its first version set only the far column's cells, and the other
+240 cells settled at their metastable point and drew 2.9 mA, so every cell is now set
+with .ic.
+
+Read failure at one crossing, not reproduced
+--------------------------------------------
+
+In the first crossing runs, the read bench at fast_small_cap (ff, 1.32 V, 125 C, smallest
+capacitor, highest resistance) read the old data in both reads of the far bit. Those
+runs were made while the read slice and the boost bank were being changed, and the
+bench saves only clk and dout15, so the cause was not found. With the final netlists the
+same crossing reads correctly (doc/crossings.rst). The case stays in the crossing table.

@@ -105,13 +105,13 @@ Sizes
      - Bounding box (um)
      - Area (um2)
    * - bitcell
-     - 2.92 x 2.99
-     - 2.92 x 3.71
-     - 10.83
+     - 2.92 x 2.96
+     - 2.92 x 3.68
+     - 10.75
    * - gaiter_array
-     - 46.72 x 47.84
-     - 48.17 x 48.50
-     - 2336.2
+     - 46.72 x 47.36
+     - 48.17 x 48.02
+     - 2313.1
 
 The bounding box of the tile includes the halves of the NWell and pSD that lie beyond
 the shared edges. The area is the figure CELL.area_um2 of the configurations below.
@@ -261,7 +261,7 @@ have a configuration of kind analog, which you run one at a time:
    signoff run signoff/bitcell.toml
    signoff run signoff/gaiter_array.toml
 
-The results of those runs on this layout are:
+The results of those runs in the clean-clone CI run of this layout are:
 
 .. list-table::
    :header-rows: 1
@@ -276,23 +276,29 @@ The results of those runs on this layout are:
      - 6 devices and 5 ports match
      - 1536 devices and 50 ports match
    * - area row
-     - 10.83 um2, at most 14.1
-     - 2336.2 um2, at most 3040
-   * - rsnm row, extracted tile, mean - 3 sigma of 30 samples at 1.08 V
-     - 204.5 mV at fs_hot, at least 100
+     - 10.75 um2, at most 14.1
+     - 2313.1 um2, at most 3040
+   * - read SNM of the extracted tile, 1.08 V, mean - 3 sigma of 30 samples
+     - 202.3 mV at fs_hot, 209.8 mV at ff_hot, at least 100
      - not run
+   * - bitline capacitance of bl15 with its 16 cells (array bench)
+     - not run
+     - 10.33 (ff_hot) to 10.53 fF (ss_cold), at most 25
    * - planted fault layout_tie_gap
      - caught by DRC (LU.b)
      - not listed
    * - verdict
      - SIGNOFF PASS
-     - SIGNOFF FAIL
+     - SIGNOFF PASS
 
 The bitcell configuration holds the specification's read static noise margin row on
 the extracted tile, using benches/snm.sp, because signoff requires a configuration of
-kind analog to have a binding row measured by a bench. The array has no bench of its
-own yet, so its spec check fails with "no binding row is measured by a bench", while
-its DRC and LVS pass. Density and antenna rules were not run.
+kind analog to have a binding row measured by a bench. The array's own bench,
+benches/array.sp, charges bl15 from 0 to vdd through 5 kohm with every wordline held
+low, and divides the charge by the swing. Its limit of 25 fF guards the boost bank's
+ratio, which assumes about 21 fF of bitline and junction capacitance on nvss. The
+figure is an average over the 0 to vdd swing, so the larger junction capacitance below
+0 V, where nvss works, is not measured by it. Density and antenna rules were not run.
 
 The planted fault tests/faults/layout_tie_gap.patch leaves the substrate tie off the
 tile and keeps the vss rail. The kit's DRC then reports LU.b on the lone tile.

@@ -191,23 +191,26 @@ def test_metal1_width_threshold(tmp_path, width, passed):
     assert run(tmp_path, wide_pair(METAL1, width, 0.19, 5)) == (0 if passed else 1)
 
 
+# Run and very wide lines, Metal1 and Metal3
+@pytest.mark.parametrize("layer, rule, width, space", [(METAL1, "M1.e", 0.4, 0.2), (METAL3, "M3.e", 0.5, 0.22)])
 @pytest.mark.parametrize("run_length, passed", [(0.99, True), (1.01, False)])
-def test_metal1_run_threshold(tmp_path, run_length, passed):
-    shapes = wide_pair(METAL1, 0.4, 0.2, run_length)
-    assert spacing(tmp_path, shapes, "M1.e").passed == passed
+def test_run_threshold(tmp_path, layer, rule, width, space, run_length, passed):
+    shapes = wide_pair(layer, width, space, run_length)
+    assert spacing(tmp_path, shapes, rule).passed == passed
     assert run(tmp_path, shapes) == (0 if passed else 1)
 
 
+@pytest.mark.parametrize("layer, number", [(METAL1, 1), (METAL3, 3)])
 @pytest.mark.parametrize("width, run_length, space, passed", [
     (10.5, 10.1, 0.59, False),
     (10.5, 10.1, 0.61, True),
     (10.5, 9.9, 0.59, True),
     (10.0, 20.0, 0.59, True),
 ])
-def test_metal1_very_wide(tmp_path, width, run_length, space, passed):
-    shapes = wide_pair(METAL1, width, space, run_length, length=30)
-    assert spacing(tmp_path, shapes, "M1.f").passed == passed
-    assert spacing(tmp_path, shapes, "M1.e").passed
+def test_very_wide(tmp_path, layer, number, width, run_length, space, passed):
+    shapes = wide_pair(layer, width, space, run_length, length=30)
+    assert spacing(tmp_path, shapes, f"M{number}.f").passed == passed
+    assert spacing(tmp_path, shapes, f"M{number}.e").passed
     assert run(tmp_path, shapes) == (0 if passed else 1)
 
 
@@ -241,23 +244,6 @@ def test_metal3_width_threshold(tmp_path, width, passed):
     assert run(tmp_path, shapes) == (0 if passed else 1)
 
 
-@pytest.mark.parametrize("run_length, passed", [(0.99, True), (1.01, False)])
-def test_metal3_run_threshold(tmp_path, run_length, passed):
-    shapes = wide_pair(METAL3, 0.5, 0.22, run_length)
-    assert spacing(tmp_path, shapes, "M3.e").passed == passed
-    assert run(tmp_path, shapes) == (0 if passed else 1)
-
-
-@pytest.mark.parametrize("width, run_length, space, passed", [
-    (10.5, 10.1, 0.59, False),
-    (10.5, 10.1, 0.61, True),
-    (10.5, 9.9, 0.59, True),
-    (10.0, 20.0, 0.59, True),
-])
-def test_metal3_very_wide(tmp_path, width, run_length, space, passed):
-    shapes = wide_pair(METAL3, width, space, run_length, length=30)
-    assert spacing(tmp_path, shapes, "M3.f").passed == passed
-    assert run(tmp_path, shapes) == (0 if passed else 1)
 
 
 # TopMetal2

@@ -86,14 +86,19 @@ def column(index):
     lines.append(f"xwd{index} bp{index} bbp{index} d{index} we_en nvss{index} vdd vss write_driver")
     lines.append(f"xbank{index} nvss{index} foot plate0 plate1 plate2 vss vss boost_bank")
     lines.append(f"xsa{index} bp{index} bbp{index} sense dout{index} vdd vss sense_amp")
+    for row, wires in enumerate(bitline_segments(index)):
+        lines += wires
+        lines.append(f"xcell{row}_{index} bl{index}_{row} blb{index}_{row} wl{row}_{index} vdd vss bitcell")
+    return lines + [""]
+
+
+def bitline_segments(index):
+    """The two wire segments of each row of column index, from the precharge outwards."""
     previous, previous_b = f"bp{index}", f"bbp{index}"
     for row in range(WORDS):
         here, here_b = f"bl{index}_{row}", f"blb{index}_{row}"
-        lines.append(f"xblw{index}_{row} {previous} {here} vss bitline_wire")
-        lines.append(f"xblbw{index}_{row} {previous_b} {here_b} vss bitline_wire")
-        lines.append(f"xcell{row}_{index} {here} {here_b} wl{row}_{index} vdd vss bitcell")
+        yield [f"xblw{index}_{row} {previous} {here} vss bitline_wire", f"xblbw{index}_{row} {previous_b} {here_b} vss bitline_wire"]
         previous, previous_b = here, here_b
-    return lines + [""]
 
 
 def columns():
@@ -154,12 +159,8 @@ def side_columns():
     ]
     for column in range(BITS - 1):
         lines.append(f"xpre{column} bp{column} bbp{column} pre_b vdd precharge")
-        previous, previous_b = f"bp{column}", f"bbp{column}"
-        for row in range(WORDS):
-            here, here_b = f"bl{column}_{row}", f"blb{column}_{row}"
-            lines.append(f"xblw{column}_{row} {previous} {here} vss bitline_wire")
-            lines.append(f"xblbw{column}_{row} {previous_b} {here_b} vss bitline_wire")
-            previous, previous_b = here, here_b
+        for wires in bitline_segments(column):
+            lines += wires
         for row in (0, WORDS - 1):
             lines.append(f"xcell{row}_{column} bl{column}_{row} blb{column}_{row} wl{row}_{column} vdd vss bitcell")
         lines.append(lumped(f"xpg_load{column}", "nmos", f"bl{column}_7", "vss", "vss", 14 * PASS_GATE[0], PASS_GATE[1]))

@@ -2,7 +2,7 @@
 
 gaiter-bitline is a 16-word by 16-bit single-port 6T SRAM macro on IHP SG13G2 low-voltage devices, meant as the scratchpad of a small inference accelerator. It writes and reads at 100 MHz from 1.08 to 1.32 V and -40 to 125 C. A write pulls one bitline of each column to a column-local node (nvss), and a 3-bit bank of cap_cmim capacitors then drives that node below ground, so the cell farthest from both drivers flips within the wordline pulse. A read develops a differential on the bitlines, and a StrongARM latch resolves it into an SR latch that holds dout until the next read. A margin-screen test mode, which finds the weakest boost code that still writes, is planned (see the Margin screen document under doc/).
 
-Every circuit is hand-written SPICE on the kit's sg13_lv devices and simulated in ngspice. The figures below are from the schematic with estimated wire loads. No layout has been drawn yet.
+Every circuit is hand-written SPICE on the kit's sg13_lv devices and simulated in ngspice. The bitcell is drawn (layout/array.py, gdstk) and every bench simulates its extracted netlist, with its share of the bitline and wordline capacitance. The periphery is still simulated from its schematic, with estimated wire loads and the bitline and wordline resistance.
 
 ```
           clk addr[3:0] din[15:0] we code[2:0]        pre_n wl_en sa_en nbl_en
@@ -16,56 +16,63 @@ Every circuit is hand-written SPICE on the kit's sg13_lv devices and simulated i
    | NAND3 + INV   |              | bl, blb for each column              |
    +---------------+              +----+---------------------------------+
                                        | 16 columns, each with precharge,
-                                       | write_driver, boost_bank, sense_amp
+                                       | write_driver, boost_bank, sense_amp,
+                                       | and one boost_driver for all banks
                                        v
                                    dout[15:0]
 ```
 
 ## Results
 
-Each figure is the worst over the corners, temperatures and samples of its row, from the schematic with estimated wire loads, as the CI `signoff run` printed it. The run column names the bench and the corner of the worst value.
+Each figure is the worst over the corners, temperatures and samples of its row, as `signoff run` printed it in the clean-clone CI run on 8 cores (commit b65e743, which has the same circuits and benches as this one). The run column names the bench and the corner of the worst value. In every bench the bitcell is the extracted tile (capacitance only) and the rest of the circuit is the schematic. signoff labels such mixed rows "schematic", since the periphery has no layout, and the snm rows "configured" or "layout", since that bench holds the extracted tile alone.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| function_typical, checkerboard and inverse in 256 cells | 0 bits | 0 bits | pattern, tt, schematic |
-| function, at every corner | 0 bits | 0 bits | pattern, all five corners, schematic |
-| read_access, far word and bit | at most 4.5 ns | 3.39 ns | read, ss_cold at -40 C, schematic |
-| write_far, default code 6 | at most 3.0 ns | 0.14 ns | write, ss_cold at 125 C, schematic |
-| nbl_headroom, mean - 3 sigma of 30 samples | at least 80 mV | 366 mV (sf_cold), 397 mV (ss_cold) | ewm, sf_cold and ss_cold, schematic |
-| nbl_floor, code 7 | at least -350 mV | -296 mV | nbl, ff_hot, schematic |
-| nbl_disturb, code 7 | at most 150 mV | 11.4 mV | nbl, ff_hot, schematic |
-| rsnm at 1.08 V, mean - 3 sigma of 30 samples | at least 100 mV | 136 mV | snm, fs_hot, schematic |
-| power, alternating writes and reads at 100 MHz | at most 600 uW | 324 uW | power, tt, schematic |
-| standby_leakage (stretch) | at most 1 uA | 8.55 uA, not met | leak, ff_hot, schematic |
-| clock_150mhz (stretch) | 0 bits | 0 bits | pattern, ss_cold at 6.667 ns, schematic |
+| function_typical, checkerboard and inverse in 256 cells | 0 bits | 0 bits | pattern, tt |
+| function, at every corner | 0 bits | 0 bits | pattern, all five corners |
+| read_access, far word and bit | at most 4.5 ns | 3.38 ns | read (read slice), ss_cold at -40 C |
+| write_far, default code 6 | at most 3.0 ns | 1.06 ns | write (far slice), sf_cold at 125 C |
+| nbl_headroom, mean - 3 sigma of 30 samples | at least 80 mV | 148 mV (sf_cold), 267 mV (ss_cold) | ewm (far slice), sf_cold and ss_cold |
+| nbl_floor, code 7 | at least -350 mV | -208 mV | nbl (far slice), ff_hot |
+| nbl_disturb, code 7 | at most 150 mV | 7.5 mV | nbl (far slice), ff_hot |
+| rsnm at 1.08 V, mean - 3 sigma of 30 samples | at least 100 mV | 202 mV | snm, fs_hot |
+| power, alternating writes and reads at 100 MHz | at most 600 uW | 392 uW | power, tt |
+| standby_leakage (stretch) | at most 1 uA | 14.5 uA, not met | leak, ff_hot |
+| clock_150mhz (stretch) | 0 bits | 0 bits | pattern, ss_cold at 6.667 ns |
+| bitcell area (drawn block) | at most 14.1 um2 | 10.75 um2 | bitcell configuration, layout |
+| array area (drawn block) | at most 3040 um2 | 2313 um2 | gaiter_array configuration, layout |
+| array bitline capacitance, bl15 with 16 cells | at most 25 fF | 10.5 fF | array bench, ss_cold, extracted array |
 | model_ewm, screen_code, logic and flow rows | | not built yet, listed in signoff/pending | |
 
-The extended write margin at mean - 3 sigma is +152 mV at sf_cold and +186 mV at ss_cold, so the far cell writes without any boost at the slow corners. The project's datasheet gives the figures per corner and the known limitations.
+The bitcell is balanced against the boost. At sf_cold its extended write margin is +58.7 mV mean with 26.0 mV sigma, -19.4 mV at mean - 3 sigma, so a weak sample needs the negative bitline to write. The sizing notes under doc/ give the candidates that were tried. The datasheet gives the figures per corner, and doc/crossings.rst the shortest benches at the crossings of the corners (none missed).
 
 ## Tools
 
-The project needs `signoff`, the project's sign-off command, installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failures that are all listed in signoff/pending. The other tools (ngspice 45, the IHP SG13G2 PDK under $PDK_ROOT, Python 3 with numpy and pytest) are found where the machine has them, and the Python packages are installed into build/venv by the Makefile.
+The project needs `signoff`, the project's sign-off command, installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failures that are all listed in signoff/pending. The other tools (ngspice 45, Magic, Netgen and KLayout for the drawn blocks, the IHP SG13G2 PDK under $PDK_ROOT, Python 3) are found where the machine has them, and the Python packages (numpy, pytest, matplotlib, gdstk, klayout) are installed into build/venv by the Makefile.
 
 ## Bench times
 
-Each time is one run on one core of this machine, from the schematic.
+Each time is the wall time of one run in the clean-clone CI run on 8 cores, where every run has one core of its own and eight runs go side by side. The whole sign-off runs every row as the specification asks, and each time-out is at least three times the run it bounds (`minutes = 90` on the pattern bench, signoff's default of 30 minutes on the others).
 
-| Bench | Netlist | Runs in a sign-off | One run |
-|---|---|---|---|
-| pattern | macro, 65 cycles | 6 | about 30 min |
-| read | macro, 9 cycles | 10 | 3.3 to 3.8 min |
-| write | far slice | 10 | 9 s |
-| ewm | far slice, bisection of 8 to 14 transients | 60 samples | 65 to 85 s |
-| nbl | far slice | 1 | 10 s |
-| snm | bitcell | 60 samples | 0.7 s |
-| power | macro, 9 cycles | 1 | 3.5 min |
-| leak | macro, idle | 1 | 46 s |
+| Bench | Netlist | Runs | One run | Sum | Time-out |
+|---|---|---|---|---|---|
+| pattern | macro, 65 cycles | 6 | 25.3 to 27.0 min | 157 min | 90 min |
+| ewm | far slice, bisection of 6 to 7 transients and the default-code run | 60 samples | 43 s (63 s at most) | 43 min | 30 min |
+| read | read slice, 9 cycles | 10 | 105 s (132 s at most) | 18 min | 30 min |
+| power | macro, 9 cycles | 1 | 4.0 min | 4 min | 30 min |
+| write | far slice | 10 | 10 s | 1.7 min | 30 min |
+| snm | bitcell | 60 samples | 1 s | 0.8 min | 30 min |
+| leak | macro, idle | 1 | 41 s | 0.7 min | 30 min |
+| nbl | far slice | 1 | 14 s | 0.2 min | 30 min |
+| array, snm on the tile, DRC, LVS, faults | drawn blocks | | | about 2 min | |
 
-The whole CI run (unit tests and `signoff run` on 8 cores) took 57 minutes on a clean clone with an empty HOME, over the 30-minute aim. The five pattern runs take about 30 minutes side by side, and the 150 MHz pattern run is only started once a core is free, so it sets the end of the run.
+The benches add up to about 227 CPU minutes, against a budget of 180, and each pattern run takes about 26 minutes of one core against an aim of 15. The six pattern runs set both. The macro has 3,312 transistors, of which 1,536 are cells, 816 are the 24 kit registers, 368 are sense amplifiers and 288 are write drivers, and a pattern cycle costs about 960 Newton iterations. Sharing one plate driver among the 16 boost banks removed about 490 transistors. Looser solver settings (trtol 10 and 20, relative tolerance 2e-3, trapezoidal integration) were measured on a 6-cycle run at tt, ss_cold, ff_hot and 150 MHz, and each moved the dout edges by 14 to 32 ps at some corner, so none was kept. The budget is listed as unmet in signoff/pending.
+
+The whole CI run (unit tests, layout, rule script and `signoff run` on the three configurations) took 32.7 minutes (1961 s) on 8 cores, on a clean clone with an empty HOME, and ended SIGNOFF OPEN with exit 0. The six pattern runs start first and end after about 26 minutes, and the margin samples and read runs fill the other two cores meanwhile. A second clean-clone run limited to 2 cores with `taskset -c 0,1` is recorded below.
 
 ## Quick start
 
-Run the typical-corner pattern bench on the whole macro (about 30 minutes on one core for each of its two runs, 100 and 150 MHz):
+Run the typical-corner pattern bench on the whole macro (about 26 minutes on one core for each of its two runs, 100 and 150 MHz):
 
 ```
 make pattern
@@ -79,15 +86,26 @@ make check
 
 Both commands set up build/venv first. To run one bench at one corner while you work, use `make bench BENCH=write CORNER=ss_cold`.
 
+The drawn core and its checks have targets of their own:
+
+| Target | What it does |
+|---|---|
+| `make layout` | writes build/layout/bitcell.gds and gaiter_array.gds, and macro/gaiter_array.spice |
+| `make rules` | measures LU.b and the wide-metal spacing on the array |
+| `make layout-plots` | redraws doc/plots/bitcell_tile.png and gaiter_array.png |
+| `make crossings` | runs the shortest bench of each block at the crossings of the corners, outside CI, into doc/crossings.rst |
+| `make plots` | redraws the datasheet's waveform plots |
+
 ## Files
 
 | Path | Contents |
 |---|---|
 | cells/ | leaf cells, one subcircuit a file |
-| macro/ | the whole macro (generated by tools/make_macro.py), the far slice and the wire estimates |
+| macro/ | the whole macro and the read slice (generated by tools/make_macro.py), the far slice, the array netlist (generated by layout/array.py) and the wire estimates |
 | benches/ | ngspice decks, one a bench, and their generated stimulus |
 | gaiter/ | stimulus sequences and measurement code |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | the gdstk script of the bitcell tile and array, its plots, and the LU.b and wide-metal rule script |
+| signoff/ | the macro's sign-off configuration, the locked limits, the configurations of the drawn bitcell and array, and the pending list |
 | sizing/ | gm/ID and delay tables, generated by tools/sizing_tables.py |
-| doc/ | design review, design failures, sizing notes and the margin screen description |
-| tests/ | pytest tests of the measurement code and the generated files |
+| doc/ | datasheet, design review, design failures, sizing notes, layout notes, crossings and the margin screen description |
+| tests/ | pytest tests of the measurement code, the rule script and the generated files, and the planted faults |
