@@ -10,6 +10,6 @@ xnb n2    b  n1  vss sg13_lv_nmos w=1.2u l=0.13u as=0.288p ad=0.288p ps=2.88u pd
 xna n1    a  vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.288p ad=0.288p ps=2.88u pd=2.88u
 
 * output inverter
-xpo wl sel_n vdd vdd sg13_lv_pmos w=3.0u l=0.13u as=0.72p ad=0.72p ps=6.48u pd=6.48u $ 32 pass gates and the row wire, 22 fF, about 80 ps at ss_cold (delay_ss_cold)
+xpo wl sel_n vdd vdd sg13_lv_pmos w=3.0u l=0.13u as=0.72p ad=0.72p ps=6.48u pd=6.48u $ 32 pass gates and 16 tiles of wordline, about 30 fF, about 100 ps at ss_cold (delay_ss_cold)
 xno wl sel_n vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.36p ad=0.36p ps=3.48u pd=3.48u $ half the PMOS width at twice the drive per um
 .ends wl_driver

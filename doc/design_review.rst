@@ -217,8 +217,8 @@ simulated at that review.
      - The unit capacitor doubled while the ballast grew from 30 to 40 fF, so the bank's
        share of nvss rose. By charge sharing alone code 7 reaches -435 mV at ff, 1.32 V,
        largest capacitor, and only leakage brings it back at 125 C. At fast, 1.32 V,
-       -40 C the leakage is gone, and the nbl bench gave -378 mV against the -350 mV
-       floor.
+       -40 C the leakage is gone, and the nbl bench gave -378 mV (schematic with estimated
+       wires) against the -350 mV floor.
      - high
      - The ballast is 3.6 x 20 um (about 110 fF) against a 1-2-4 bank of 3.9 um2 units,
        which brings code 7 to -301 mV at fast, 1.32 V, -40 C.

@@ -68,7 +68,8 @@ Code 7 past the floor when fast and cold
 ----------------------------------------
 
 With the unit capacitor doubled and a 40 fF ballast, the nbl bench gave -255 mV at ff_hot
-but -378 mV at ff_hot moved to -40 C, past the -350 mV floor. Charge sharing alone takes
+but -378 mV at ff_hot moved to -40 C, past the -350 mV floor (scratch runs on the schematic
+with estimated wires). Charge sharing alone takes
 code 7 to about -435 mV at fast, 1.32 V, and at 125 C the junction and pass-gate leakage
 brings it back during the plate edge, which hid the fault at the sign-off corner. The
 ballast grew to 3.6 x 20 um (about 110 fF) against 3.9 um2 units, which gives -301 mV

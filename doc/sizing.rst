@@ -268,7 +268,7 @@ the corner named.
 Attempts 3 and 4 were stopped early once the trend was clear, and their figures are
 over the samples named. The read SNM of attempts 5 and 6 is the same run, since the
 cell did not change between them (snm bench, 30 samples, 202.3 mV at fs_hot and
-208.2 mV at ff_hot). The chosen cell (attempt 6) has a margin of +58.7 mV mean and
+209.8 mV at ff_hot). The chosen cell (attempt 6) has a margin of +58.7 mV mean and
 26.0 mV sigma at sf_cold, so about one sample in eight needs the boost to write, and
 its weakest sample writes at +0.2 mV and keeps 128 mV of headroom. The figures of the
 chosen cell at every corner are those of the sign-off run in the README.
@@ -296,26 +296,21 @@ the hold margin taken in the same run, prints no figure.
      - Mean (mV)
      - Sigma (mV)
      - Mean - 3 sigma (mV)
-   * - tt
-     - 30
-     - 217.9
-     - 9.4
-     - 189.8
    * - ff_hot
-     - 5
-     - 176.8
-     - 5.8
-     - 159.3
+     - 30
+     - 232.2
+     - 7.5
+     - 209.8
    * - fs_hot
-     - 5
-     - 169.2
-     - 6.4
-     - 150.0
+     - 30
+     - 225.8
+     - 7.8
+     - 202.3
 
-These are schematic figures from ``signoff sim signoff/gaiter_bitline.toml snm``. The
+These are the figures of the chosen cell on its extracted tile, from the snm runs of the
+clean-clone CI sign-off (``signoff run signoff/gaiter_bitline.toml``). The
 specification's row holds mean - 3 sigma of 30 samples at ff_hot and fs_hot to at
-least 100 mV. The five-sample runs only show the spread, and the 30-sample figures at
-those corners come from the signoff run.
+least 100 mV.
 
 tests/test_snm_bench.py runs the bench on an ideal cell (tests/cases/snm_ideal_bitcell.spice)
 with step inverters, whose lobes are known in closed form. It checks a symmetric cell,
