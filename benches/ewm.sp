@@ -59,7 +59,7 @@ xslice bl blb d we pre_n wl_en nbl_en code0 code1 code2 vbst vfoot vdd 0 far_sli
 save v(bl) v(xslice.wl15_15) v(xslice.xcell15_15.q)
 
 * One knob runs from -1 (vbst at 1.45 V, code 7) through 0 (no boost) to +1 (vfoot at 0.4 V).
-* The bracket spans the nominal margins of sf_cold (+55 mV) and ss_cold (+121 mV), each with
+* The bracket spans the mean margins of sf_cold (+59 mV) and ss_cold (+123 mV), each with
 * about 100 mV to spare, because the deck can't tell the two corners apart (both 1.08 V, -40 C).
 * The ends are simulated only when every midpoint fell on one side, which proves the bracket.
 let vbst_top = 1.45
