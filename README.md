@@ -68,7 +68,7 @@ Each time is the wall time of one run in the clean-clone CI run on 8 cores, wher
 
 The benches add up to about 227 CPU minutes, against a budget of 180, and each pattern run takes about 26 minutes of one core against an aim of 15. The six pattern runs set both. The macro has 3,312 transistors, of which 1,536 are cells, 816 are the 24 kit registers, 368 are sense amplifiers and 288 are write drivers, and a pattern cycle costs about 960 Newton iterations. Sharing one plate driver among the 16 boost banks removed about 490 transistors. Looser solver settings (trtol 10 and 20, relative tolerance 2e-3, trapezoidal integration) were measured on a 6-cycle run at tt, ss_cold, ff_hot and 150 MHz, and each moved the dout edges by 14 to 32 ps at some corner, so none was kept. Gear integration of order 3 or 4 saved nothing on the same run (163, 167 and 162 s of one core for orders 2, 3 and 4 at tt). Stopping each passing margin transient once the far cell is written gave the same figures on three sf_cold samples but took longer (43 to 51 s against 39 to 45 s), so the margin bench keeps its whole transients. The budget is listed as unmet in signoff/pending.
 
-The whole CI run (unit tests, layout, rule script and `signoff run` on the three configurations) took 32.7 minutes (1961 s) on 8 cores, on a clean clone with an empty HOME, and ended SIGNOFF OPEN with exit 0. The six pattern runs start first and end after about 26 minutes, and the margin samples and read runs fill the other two cores meanwhile. A second clean-clone run limited to 2 cores with `taskset -c 0,1` (commit 4214a86, the same circuits and benches) took 108.1 minutes (6484 s) and ended with the same verdicts (bitcell and gaiter_array SIGNOFF PASS, gaiter_bitline SIGNOFF OPEN, exit 0) and the same figures. That is over the 90-minute aim for a 2-core machine and 12 minutes inside CI's limit of 120 minutes, so any bench added to the sign-off must first make the pattern runs cheaper. On 2 cores the pattern runs go in three pairs of about 25 minutes, and the margin samples, read runs and the rest take about 33 minutes after them.
+The whole CI run (unit tests, layout, rule script and `signoff run` on the three configurations) took 32.7 minutes (1961 s) on 8 cores, on a clean clone with an empty HOME, and ended SIGNOFF OPEN with exit 0. A repeat on commit ec71526, which only adds documents and an output-identical change to the macro generator, took 30.0 minutes (1801 s) with the same verdicts and figures. The six pattern runs start first and end after about 26 minutes, and the margin samples and read runs fill the other two cores meanwhile. A second clean-clone run limited to 2 cores with `taskset -c 0,1` (commit 4214a86, the same circuits and benches) took 108.1 minutes (6484 s) and ended with the same verdicts (bitcell and gaiter_array SIGNOFF PASS, gaiter_bitline SIGNOFF OPEN, exit 0) and the same figures. That is over the 90-minute aim for a 2-core machine and 12 minutes inside CI's limit of 120 minutes, so any bench added to the sign-off must first make the pattern runs cheaper. On 2 cores the pattern runs go in three pairs of about 25 minutes, and the margin samples, read runs and the rest take about 33 minutes after them.
 
 ## Quick start
 
