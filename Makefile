@@ -53,6 +53,11 @@ tables: setup
 clean:
 	rm -rf build
 
+# Sequencer through the OpenROAD flow, under build/flow
+.PHONY: flow
+flow: setup
+	$(PYTHON) flow/run.py
+
 # Datasheet plots, committed under doc/plots
 plots: setup
 	$(PYTHON) tools/plot_datasheet.py
@@ -75,3 +80,13 @@ crossings: setup
 .PHONY: rules
 rules: layout
 	$(PYTHON) layout/rules.py build/layout/gaiter_array.gds
+
+# Model records at every corner, written to doc/model_records.rst
+.PHONY: model-records
+model-records: setup
+	$(PYTHON) -m model.records
+
+# Standby leakage by block, for the datasheet
+.PHONY: leak-blocks
+leak-blocks: setup
+	signoff sim benches/records.toml leak_blocks --corner ff_hot --out build/leak_blocks

@@ -46,7 +46,7 @@ xslice bl blb d we pre_n wl_en nbl_en code0 code1 code2 vbst vfoot vdd 0 far_sli
 .tran 10p 6n
 
 .control
-save v(bl) v(xslice.xcell0_15.q) v(xslice.xcell1_15.qb) v(xslice.xcell2_15.qb) v(xslice.xcell3_15.qb)
+save v(bl) v(xslice.nvss) v(xslice.xcell15_15.q) v(xslice.xcell0_15.q) v(xslice.xcell1_15.qb) v(xslice.xcell2_15.qb) v(xslice.xcell3_15.qb)
 + v(xslice.xcell4_15.qb) v(xslice.xcell5_15.qb) v(xslice.xcell6_15.qb) v(xslice.xcell7_15.qb)
 + v(xslice.xcell8_15.qb) v(xslice.xcell9_15.qb) v(xslice.xcell10_15.qb) v(xslice.xcell11_15.qb)
 + v(xslice.xcell12_15.qb) v(xslice.xcell13_15.qb) v(xslice.xcell14_15.qb)
@@ -65,7 +65,25 @@ foreach row 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   end
 end
 
+* gate-oxide stress
+* A gate at vdd over a drain or source on the boosted nodes (the driver's pull-down and
+* pull-up, the precharge, the selected pass gate and the written cell's own devices) sees
+* vdd plus the boost. The time is that during which nvss stays 50 mV below ground.
+meas tran nvss_min min v(xslice.nvss) from=1n to=6n
+meas tran q_min min v(xslice.xcell15_15.q) from=1n to=6n
+let deepest = vbl_min
+if nvss_min lt deepest
+  let deepest = nvss_min
+end
+if q_min lt deepest
+  let deepest = q_min
+end
+meas tran stress_on when v(xslice.nvss)=-0.05 fall=1
+meas tran stress_off when v(xslice.nvss)=-0.05 rise=1
+
 let vbl_min_mv = 1000 * vbl_min
 let dip_mv = 1000 * (supply - lowest)
-print vbl_min_mv dip_mv
+let oxide_peak_mv = 1000 * (supply - deepest)
+let oxide_time_ns = 1e9 * (stress_off - stress_on)
+print vbl_min_mv dip_mv oxide_peak_mv oxide_time_ns
 .endc

@@ -211,3 +211,43 @@ capacitor, highest resistance) read the old data in both reads of the far bit. T
 runs were made while the read slice and the boost bank were being changed, and the
 bench saves only clk and dout15, so the cause was not found. With the final netlists the
 same crossing reads correctly (doc/crossings.rst). The case stays in the crossing table.
+
+Screen timing with the boost inside a short wordline pulse
+----------------------------------------------------------
+
+The first screen timing kept the wordline at its normal rise (1.2 ns) and shortened its
+pulse, with the boost firing 0.1 to 0.2 ns into it. At ss_cold the far-word code sweep
+(screen bench's far-slice sweep, schematic periphery and extracted bitcell) then had no
+code ladder at all: with a 0.28 ns wl_en pulse every code failed, and with 0.29 ns code 0
+passed. The far cell at ss_cold writes within tens of picoseconds once its wordline is up,
+so a pulse long enough to open the far wordline writes it at any level, and the part of
+the pulse before the boost does most of the work. The screen timing now fires the boost at
+1.8 ns and opens the wordline at 2.0 ns, so that the far cell sees the settled boosted
+level for its whole pulse. The ladder then runs from code 7 failing at 0.245 ns to code 0
+passing at 0.28 ns, about 2.5 to 5 ps of pulse a code, and a 0.26 ns pulse puts the
+weakest passing code at 3.
+
+Stale pass gates on the far slice's side columns
+------------------------------------------------
+
+The far slice's side columns stood for their 15 unselected cells with one pass gate of
+3.3/0.14 um, the first-cut cell's 0.22/0.14 um pass gate repeated 15 times. The balanced
+cell's pass gate is 0.15/0.25 um, so those bitlines carried the wrong junction and gate
+load. The side columns now have 2.25/0.25 um with the cell's junction areas. They load
+only the side columns' bitlines, which the far row's cells see, and the far column itself
+was always built from real cells.
+
+Sense amplifier draws current in a block leakage run
+----------------------------------------------------
+
+The first block-by-block leakage run (leak_blocks bench at ff_hot) gave 52 uA for one
+sense amplifier. The SR latch started at its metastable point, since nothing drives it
+while sa_en is low. The run now starts the latch with .ic, as the macro holds the last
+read, and the sense amplifier leaks 34 nA.
+
+A unit test rewrote the crossings document
+------------------------------------------
+
+One test of tools/crossings.py called its report writer without pointing it at a
+temporary folder, so every `make test` replaced doc/crossings.rst with a one-row table.
+The test now writes into its own temporary folder, as the other report test does.

@@ -211,8 +211,8 @@ xblw top_bl bl vss bitline_run
 xblbw top_blb blb vss bitline_run
 
 * pass gates of the 15 unselected cells, their sources low as in cells holding 0
-xpg_bl  bl  vss vss vss sg13_lv_nmos w=3.3u l=0.14u as=0.39p ad=0.48p ps=6.9u pd=7.65u $ 15 cells of 0.22 um
-xpg_blb blb vss vss vss sg13_lv_nmos w=3.3u l=0.14u as=0.39p ad=0.48p ps=6.9u pd=7.65u
+xpg_bl  bl  vss vss vss sg13_lv_nmos w=2.25u l=0.25u as=1.099p ad=1.508p ps=12.15u pd=20.1u $ 15 pass gates of 0.15/0.25 with the cell's junctions
+xpg_blb blb vss vss vss sg13_lv_nmos w=2.25u l=0.25u as=1.099p ad=1.508p ps=12.15u pd=20.1u
 .ends side_column
 
 * 16 bitline pitches, each with the wiring capacitance of one extracted tile (0.48 fF)

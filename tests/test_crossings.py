@@ -94,8 +94,9 @@ def test_report_lists_misses_and_failures(tmp_path, monkeypatch):
     assert "timestep too small" in text and "nbl.dip_mv at slow_hot" in text
 
 
-def test_nominal_figure_against_a_sigma_limit_is_marked():
+def test_nominal_figure_against_a_sigma_limit_is_marked(tmp_path, monkeypatch):
     print("comparing a nominal snm figure with the mean - 3 sigma limit")
+    monkeypatch.setattr(crossings, "REPORT", tmp_path / "crossings.rst")
     row = crossings.Row("rsnm", "snm", "read_mv", "mV", low=100, statistic="3sigma")
     corners = {name: {"process": "ff", "vdd": 1.08, "temp": 125} for name in crossings.CROSSINGS}
     outcome = crossings.Outcome("snm", "fast_hot_low", {"read_mv": [96.0]}, {}, "schematic")

@@ -10,9 +10,15 @@ from gaiter import stimulus
 BENCHES = pathlib.Path(__file__).resolve().parent.parent / "benches"
 
 
+def deck_text(deck):
+    """A deck with its local includes expanded."""
+    text = (BENCHES / deck).read_text()
+    return re.sub(r"(?m)^\.include (\S+)$", lambda match: deck_text(match.group(1)) if (BENCHES / match.group(1)).is_file() else match.group(0), text)
+
+
 def start_content(deck):
     """Word contents that a deck's .ic lines set, from the node that each cell holds low."""
-    text = (BENCHES / deck).read_text()
+    text = deck_text(deck)
     words = {}
     seen = set()
     for word, bit, node in re.findall(r"v\(xdut\.xcell(\d+)_(\d+)\.(qb?)\)=0", text):

@@ -1,0 +1,87 @@
+Far-word code sweep at the screen timing
+
+.param tck_ns=10
+.include screen_phases.spice
+.include ../macro/far_slice.spice
+
+* supplies
+vdd vdd 0 {vdd}
+vbst vbst 0 {vdd}
+vfoot vfoot 0 0
+
+* data and write enable, registered at 0.2 ns
+vd_s  d_s  0 pwl(0 {vdd} 0.15n {vdd} 0.25n 0)
+vwe_s we_s 0 pwl(0 0 0.15n 0 0.25n {vdd})
+xd_drv  d  d_s  vdd 0 sg13g2_buf_2
+xwe_drv we we_s vdd 0 sg13g2_buf_2
+
+* boost code, set by the sweep below
+vcode0_s code0_s 0 {vdd}
+vcode1_s code1_s 0 {vdd}
+vcode2_s code2_s 0 {vdd}
+xcode0_drv code0 code0_s vdd 0 sg13g2_buf_2
+xcode1_drv code1 code1_s vdd 0 sg13g2_buf_2
+xcode2_drv code2 code2_s vdd 0 sg13g2_buf_2
+
+* far slice
+xslice bl blb d we pre_n wl_en nbl_en code0 code1 code2 vbst vfoot vdd 0 far_slice
+
+* stored data: every cell of the far column holds 1, the far cell is written to 0
+.ic v(xslice.xcell0_15.q)={vdd} v(xslice.xcell0_15.qb)=0
+.ic v(xslice.xcell1_15.q)={vdd} v(xslice.xcell1_15.qb)=0
+.ic v(xslice.xcell2_15.q)={vdd} v(xslice.xcell2_15.qb)=0
+.ic v(xslice.xcell3_15.q)={vdd} v(xslice.xcell3_15.qb)=0
+.ic v(xslice.xcell4_15.q)={vdd} v(xslice.xcell4_15.qb)=0
+.ic v(xslice.xcell5_15.q)={vdd} v(xslice.xcell5_15.qb)=0
+.ic v(xslice.xcell6_15.q)={vdd} v(xslice.xcell6_15.qb)=0
+.ic v(xslice.xcell7_15.q)={vdd} v(xslice.xcell7_15.qb)=0
+.ic v(xslice.xcell8_15.q)={vdd} v(xslice.xcell8_15.qb)=0
+.ic v(xslice.xcell9_15.q)={vdd} v(xslice.xcell9_15.qb)=0
+.ic v(xslice.xcell10_15.q)={vdd} v(xslice.xcell10_15.qb)=0
+.ic v(xslice.xcell11_15.q)={vdd} v(xslice.xcell11_15.qb)=0
+.ic v(xslice.xcell12_15.q)={vdd} v(xslice.xcell12_15.qb)=0
+.ic v(xslice.xcell13_15.q)={vdd} v(xslice.xcell13_15.qb)=0
+.ic v(xslice.xcell14_15.q)={vdd} v(xslice.xcell14_15.qb)=0
+.ic v(xslice.xcell15_15.q)={vdd} v(xslice.xcell15_15.qb)=0
+
+.csparam supply={vdd}
+.option reltol=1e-3
+
+.control
+save v(bl) v(xslice.xcell15_15.q)
+let half = supply / 2
+
+* step down from code 7 to the first code that leaves the far cell unwritten
+let code = 7
+let weakest = 8
+let done = 0
+while done = 0
+  let bit0 = code - 2 * floor(code / 2)
+  let bit1 = floor(code / 2) - 2 * floor(code / 4)
+  let bit2 = floor(code / 4)
+  let level0 = supply * bit0
+  let level1 = supply * bit1
+  let level2 = supply * bit2
+  alter vcode0_s dc = $&level0
+  alter vcode1_s dc = $&level1
+  alter vcode2_s dc = $&level2
+  tran 10p 5.2n 0 40p
+  meas tran q_end find v(xslice.xcell15_15.q) at=5.2n
+  meas tran level min v(bl) from=1n to=5n
+  set q_text = "$&q_end"
+  set level_text = "$&level"
+  setplot const
+  let written = $q_text lt half
+  echo code $&code: far low node $q_text V at 5.2 ns, bitline low $level_text V
+  if written
+    let weakest = code
+    if code = 0
+      let done = 1
+    end
+    let code = code - 1
+  else
+    let done = 1
+  end
+end
+print weakest
+.endc

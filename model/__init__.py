@@ -1,0 +1,1 @@
+"""Numpy and scipy model of the macro"""

@@ -1,0 +1,130 @@
+"""Model bench"""
+
+import json
+import re
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+from . import access, boost, fit, mismatch, write
+from .spice import ERROR, Corner, SimulationError, deck
+
+KNOB_STRONG = -1.0
+KNOB_WEAK = 1.0
+
+
+def progress(text):
+    print(f"model: {text}", flush=True)
+
+
+def default_code(corner):
+    text = (corner.root / "benches" / "design.spice").read_text()
+    found = re.search(r"\.param\s+code_default\s*=\s*(\d+)", text)
+    if not found:
+        raise SimulationError("benches/design.spice sets no code_default")
+    return int(found[1])
+
+
+def far_margin(corner):
+    """Transistor margin of the far slice, nominal"""
+    # start every far-column cell at 1
+    initial = "\n".join(f".ic v(xslice.xcell{row}_15.q)={{vdd}} v(xslice.xcell{row}_15.qb)=0" for row in range(16))
+    start = time.monotonic()
+    path = corner.folder / "far_ewm.sp"
+    path.write_text(deck("far_ewm", corner, initial=initial, knob_strong=KNOB_STRONG, knob_weak=KNOB_WEAK))
+    log = corner.folder / "far_ewm.log"
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=corner.folder, stdout=output,
+                              stderr=subprocess.STDOUT, timeout=900)
+    text = log.read_text()
+    if done.returncode != 0 or ERROR.search(text):
+        raise SimulationError(f"the far-slice search failed; see {log}")
+    found = re.findall(r"^far_margin_mv\s*=\s*(\S+)", text, re.M)
+    if len(found) != 1:
+        raise SimulationError(f"the far-slice search printed no margin (no bracket, or not closed to 5 mV); see {log}")
+    # count the transients of the search
+    steps = len(re.findall(r"^step \d+:", text, re.M))
+    progress(f"far-slice search: {steps} transients, {time.monotonic() - start:.1f} s")
+    return float(found[0]) / 1000
+
+
+def plain(value):
+    """Parameters as JSON values"""
+    if isinstance(value, dict):
+        return {key: plain(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple, np.ndarray)):
+        return [plain(item) for item in value]
+    return float(value) if isinstance(value, (np.floating, np.integer)) else value
+
+
+def main():
+    start = time.monotonic()
+    corner = Corner()
+    progress(f"corner {corner.name}, {corner.vdd} V, {corner.temp} C, in {corner.folder}")
+
+    # fit the parameters
+    params = fit.gather(corner, progress)
+    params |= fit.read_path(corner, access.SENSE_SPLIT)
+
+    # take the model figures
+    margin, branch = write.extended_write_margin(params)
+    code = default_code(corner)
+    peak, decayed = boost.boost_level(code, corner.vdd, params)
+    read_ns = access.access_time(params) * 1e9
+    progress(f"model margin {1000 * margin:.1f} mV ({branch} level)")
+
+    # spread the bitcell under mismatch
+    spread = mismatch.spread(corner, params, margin - peak, progress)
+
+    # search the transistor margin
+    progress("far-slice margin search")
+    transistor = far_margin(corner)
+
+    figures = {
+        "ewm_mv": 1000 * margin,
+        "transistor_ewm_mv": 1000 * transistor,
+        "ewm_error_mv": 1000 * abs(margin - transistor),
+        "boost_default_mv": 1000 * peak,
+        "boost_default_end_mv": 1000 * decayed,
+        "access_ns": read_ns,
+        "trip_mv": 1000 * params["v_trip"],
+        "pre_boost_mv": 1000 * params["v_pre"],
+        "c_nvss_ff": 1e15 * boost.total_capacitance(params["c_bank"], params["c_column"]),
+        "c_column_ff": 1e15 * params["c_column"],
+        "window_ns": 1e9 * (params["t_off"] - params["t_on"]),
+        "boost_time_ns": 1e9 * params["t_plate"],
+        "write_headroom_mv": 1000 * spread["write_mean"],
+        "write_sigma_mv": 1000 * spread["write_sigma"],
+        "read_snm_mv": 1000 * spread["read_mean"],
+        "read_sigma_mv": 1000 * spread["read_sigma"],
+        "write_fail_cell": 10 ** spread["write_log_cell"],
+        "write_fail_array": 10 ** spread["write_log_array"],
+        "read_fail_cell": 10 ** spread["read_log_cell"],
+        "read_fail_array": 10 ** spread["read_log_array"],
+        "write_fail_cell_log10": spread["write_log_cell"],
+        "write_fail_array_log10": spread["write_log_array"],
+        "read_fail_cell_log10": spread["read_log_cell"],
+        "read_fail_array_log10": spread["read_log_array"],
+    }
+
+    # print every figure
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+    # keep a record for the long runs
+    levels = [boost.boost_level(code, corner.vdd, params) for code in range(8)]
+    record = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "code_default": code,
+              "branch": branch, "figures": figures, "boost_peak": [level[0] for level in levels],
+              "boost_end": [level[1] for level in levels], "spread": spread, "params": plain(params)}
+    (corner.folder / "model.json").write_text(json.dumps(record, indent=1))
+    progress(f"done in {time.monotonic() - start:.1f} s")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, ValueError, RuntimeError) as error:
+        print(f"model: failed: {error}", flush=True)
+        sys.exit(1)
