@@ -45,8 +45,12 @@ xslice bl blb d we pre_n wl_en nbl_en code0 code1 code2 vbst vfoot vdd 0 far_sli
 .ic v(xslice.xcell14_15.q)={vdd} v(xslice.xcell14_15.qb)=0
 .ic v(xslice.xcell15_15.q)={vdd} v(xslice.xcell15_15.qb)=0
 
+.param bracket_strong=-0.35
+.param bracket_weak=0.6
 .csparam supply={vdd}
 .csparam code_default={code_default}
+.csparam bracket_strong={bracket_strong}
+.csparam bracket_weak={bracket_weak}
 * solver
 * Steps of up to 40 ps and a relative tolerance of 1e-3 move the margin by about 1 mV
 * against 10 ps and 1e-4, and cut the run time by about a third.
@@ -59,13 +63,14 @@ xslice bl blb d we pre_n wl_en nbl_en code0 code1 code2 vbst vfoot vdd 0 far_sli
 save v(bl) v(xslice.wl15_15) v(xslice.xcell15_15.q)
 
 * One knob runs from -1 (vbst at 1.45 V, code 7) through 0 (no boost) to +1 (vfoot at 0.4 V).
-* The bracket spans the mean margins of sf_cold (+59 mV) and ss_cold (+123 mV), each with
-* about 100 mV to spare, because the deck can't tell the two corners apart (both 1.08 V, -40 C).
+* The default bracket spans the mean margins of sf_cold (+59 mV) and ss_cold (+123 mV), each
+* with about 100 mV to spare, because the deck can't tell the two corners apart (both 1.08 V,
+* -40 C). A record run at another corner sets bracket_strong and bracket_weak.
 * The ends are simulated only when every midpoint fell on one side, which proves the bracket.
 let vbst_top = 1.45
 let vfoot_top = 0.4
-let knob_strong = -0.35
-let knob_weak = 0.6
+let knob_strong = bracket_strong
+let knob_weak = bracket_weak
 let halvings = 7
 let tries = 11
 let resolution = 0.005

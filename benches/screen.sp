@@ -9,9 +9,10 @@ Margin screen of the far word, sequencer in d_cosim against the macro
 vdd vdd 0 {vdd}
 
 * reset and test mode
-* rst_n is released after two clock edges, and test rises between edges, as a tester would.
-vrst_s rst_s 0 pwl(0 0 {2.5*tck} 0 {2.5*tck+100p} {vdd})
-vtest_s test_s 0 pwl(0 0 {3.3*tck} 0 {3.3*tck+100p} {vdd})
+* rst_n is released before the first clock edge, and test rises between edges, as a tester
+* would.
+vrst_s rst_s 0 pwl(0 0 {0.7*tck} 0 {0.7*tck+100p} {vdd})
+vtest_s test_s 0 pwl(0 0 {1.3*tck} 0 {1.3*tck+100p} {vdd})
 
 * sequencer
 * The clock bridge's 0.3 ns stands for the sequencer's clock-to-output. The output bridges
@@ -83,10 +84,10 @@ xdut clk addr0 addr1 addr2 addr3
 .control
 save screen_done screen_fail result0 result1 result2 v(xdut.xcell15_15.q) v(code0) v(code1) v(code2) v(we)
 
-* Run to the end of the screen. The longest screen, every code passing, needs about 48
-* cycles; the run stops at screen_done.
+* Run to the end of the screen, which stops the run. The longest screen, every code
+* passing, needs about 54 cycles.
 let half = supply / 2
-let limit = 50 * period
+let limit = 60 * period
 stop when screen_done > $&half
 tran 10p $&limit 0 1n
 

@@ -26,26 +26,31 @@ xcode2_drv code2 code2_s vdd 0 sg13g2_buf_2
 * far slice
 xslice bl blb d we pre_n wl_en nbl_en code0 code1 code2 vbst vfoot vdd 0 far_slice
 
-* stored data: every cell of the far column holds 1, the far cell is written to 0
+* stored data as the screen finds it in the far column
+* The macro starts every cell at the inverse checkerboard, so the far column holds 1 in the
+* even words and 0 in the odd ones, and the far cell is written from 1 to 0.
 .ic v(xslice.xcell0_15.q)={vdd} v(xslice.xcell0_15.qb)=0
-.ic v(xslice.xcell1_15.q)={vdd} v(xslice.xcell1_15.qb)=0
+.ic v(xslice.xcell1_15.q)=0 v(xslice.xcell1_15.qb)={vdd}
 .ic v(xslice.xcell2_15.q)={vdd} v(xslice.xcell2_15.qb)=0
-.ic v(xslice.xcell3_15.q)={vdd} v(xslice.xcell3_15.qb)=0
+.ic v(xslice.xcell3_15.q)=0 v(xslice.xcell3_15.qb)={vdd}
 .ic v(xslice.xcell4_15.q)={vdd} v(xslice.xcell4_15.qb)=0
-.ic v(xslice.xcell5_15.q)={vdd} v(xslice.xcell5_15.qb)=0
+.ic v(xslice.xcell5_15.q)=0 v(xslice.xcell5_15.qb)={vdd}
 .ic v(xslice.xcell6_15.q)={vdd} v(xslice.xcell6_15.qb)=0
-.ic v(xslice.xcell7_15.q)={vdd} v(xslice.xcell7_15.qb)=0
+.ic v(xslice.xcell7_15.q)=0 v(xslice.xcell7_15.qb)={vdd}
 .ic v(xslice.xcell8_15.q)={vdd} v(xslice.xcell8_15.qb)=0
-.ic v(xslice.xcell9_15.q)={vdd} v(xslice.xcell9_15.qb)=0
+.ic v(xslice.xcell9_15.q)=0 v(xslice.xcell9_15.qb)={vdd}
 .ic v(xslice.xcell10_15.q)={vdd} v(xslice.xcell10_15.qb)=0
-.ic v(xslice.xcell11_15.q)={vdd} v(xslice.xcell11_15.qb)=0
+.ic v(xslice.xcell11_15.q)=0 v(xslice.xcell11_15.qb)={vdd}
 .ic v(xslice.xcell12_15.q)={vdd} v(xslice.xcell12_15.qb)=0
-.ic v(xslice.xcell13_15.q)={vdd} v(xslice.xcell13_15.qb)=0
+.ic v(xslice.xcell13_15.q)=0 v(xslice.xcell13_15.qb)={vdd}
 .ic v(xslice.xcell14_15.q)={vdd} v(xslice.xcell14_15.qb)=0
 .ic v(xslice.xcell15_15.q)={vdd} v(xslice.xcell15_15.qb)=0
 
 .csparam supply={vdd}
-.option reltol=1e-3
+* solver as in the screen run
+* The code ladder is only a few picoseconds of pulse a code, so both runs take the same
+* tolerances. At a relative tolerance of 1e-3 this sweep gives one code more.
+.option reltol=2e-3 trtol=20 method=gear
 
 .control
 save v(bl) v(xslice.xcell15_15.q)

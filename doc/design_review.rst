@@ -100,9 +100,9 @@ each case.
      - high
      - At code 7 the sequencer writes the inverse to every word before the first
        checkerboard write (see the margin screen description).
-     - not run: the sequencer is not built yet, and the case is on the pending list as
-       a logic-bench case that starts with the checkerboard stored and one cell
-       unwritable in that direction
+     - logic bench, case "checkerboard stored, cell stuck against it" (screen_fail), and
+       the planted fault screen_preset_skipped, which leaves the preset out and is caught
+       by logic_bench
 
 Review after the first circuit
 ------------------------------
@@ -145,9 +145,10 @@ by a reviewer who saw only the specification and the plan.
        the boost across their gate oxide (about 1.6 V at ff, 1.32 V) for about 0.5 ns a
        write, and no document states it.
      - medium
-     - The datasheet will state the peak oxide voltage and its duration at the fast
-       corners.
-     - not built yet: belongs to the datasheet work, and is on the pending list
+     - The datasheet states the peak oxide voltage and its duration at the fast corners
+       (1.56 V for 2.2 ns a write at ff_hot, 1.64 V for 2.0 ns at fast, 1.32 V, -40 C).
+     - nbl bench at ff_hot, figures oxide_peak_mv and oxide_time_ns, and the same bench
+       at -40 C
    * - G4
      - A lone bitcell whose ties sit in separate tie rows has no substrate or well tie,
        so the kit deck flags LU.b and LU.a and LVS finds a floating well, and no bench
@@ -161,15 +162,19 @@ by a reviewer who saw only the specification and the plan.
      - A cell that can't be written towards the inverse, with the checkerboard stored,
        is the mirror of S1 and needs its own logic-bench case.
      - medium
-     - The logic bench will hold both cases.
-     - not built yet: the sequencer and its bench are on the pending list
+     - The logic bench holds both cases.
+     - logic bench, case "checkerboard stored, cell stuck against the inverse"
+       (screen_fail)
    * - G6
      - With a balanced cell the far cell still writes at code 0 at ss_cold at the
        nominal timing, so a sequencer stuck at code 0 would meet the screen row.
      - medium
-     - The screen will run at a tester timing with a shorter wordline pulse and boost,
-       chosen so that the weakest passing code at ss_cold lies between 2 and 5.
-     - not built yet: the screen bench is on the pending list
+     - The screen runs at a tester timing in which the boost fires at 1.8 ns and a
+       0.26 ns wordline pulse opens at 2.0 ns, so that the weakest passing code at
+       ss_cold is 2 (see S2). A sequencer stuck at one code, or one that never compares,
+       is caught by the logic bench.
+     - screen bench at ss_cold (sequencer in d_cosim against the macro, and the far-slice
+       sweep), and the logic bench
    * - G7
      - A read bench on a far slice with only the far wordline driver can't select word 0,
        so the two-polarity sequence can't run, and with 5 registers on the clock buffer
@@ -258,3 +263,46 @@ simulated at that review.
      - Each load bank's nvss carries an estimated 21 fF of bitline and junction
        capacitance.
      - write, ewm and nbl on the far slice
+
+Findings while building the screen and the model
+------------------------------------------------
+
+These were found in simulation while the sequencer, the screen bench and the model were
+built. The screen timing stayed within the plan, and the write-headroom finding is open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - S2
+     - At ss_cold the far cell writes within tens of picoseconds of its wordline at any
+       code, so a short pulse with the boost firing inside it gave no code ladder
+       (0.28 ns: code 7 fails, 0.29 ns: code 0 passes). With the boost settled before
+       the wordline, the ladder spans 0.245 to 0.28 ns of pulse, a few picoseconds a
+       code, and the far-slice sweep moved by one code between relative tolerances of
+       1e-3 and 2e-3.
+     - medium
+     - The boost fires at 1.8 ns and the wordline opens at 2.0 ns, the pulse is 0.26 ns,
+       and the far-slice sweep runs with the macro run's tolerances. The datasheet gives
+       the ladder's width, so that a tester sets the pulse to a few picoseconds.
+     - screen bench at ss_cold
+   * - S3
+     - At ff_hot the far cell is the hardest to write of every corner, not the easiest:
+       its nominal extended write margin is -82 mV (far-slice search of the model bench),
+       and the default code reaches only about -170 mV there, because the hot pass-gate
+       and junction leakage lifts nvss during the pulse. Over 30 samples the headroom is
+       70.1 mV mean with 42.6 mV sigma, -57.7 mV at mean - 3 sigma, and one sample
+       (-2.3 mV) is not written within the pulse at the default code. The specification's
+       headroom row is held at the slow corner alone, so no locked row catches it.
+     - high
+     - Open. The cell was balanced at sf_cold, and the balance has to move to ff_hot,
+       for example with a weaker pull-up, since the read SNM (202 mV at mean - 3 sigma
+       against 100 mV) has room. Code 7 alone gives about 38 mV more. Listed in
+       signoff/pending.
+     - ewm bench at ff_hot, 30 samples, with the bracket widened to -0.9 and 0.1
+       (record run, benches/records.toml)

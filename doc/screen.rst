@@ -214,6 +214,22 @@ be undefined:
 - An unknown we, address or data bit at the clock edge makes the affected cells (the whole
   array for an unknown address) or dout unknown.
 
+Screen on transistors
+---------------------
+
+Run the screen at the tester timing given in the datasheet, in which the boost is settled
+before a 0.26 ns wordline pulse opens. At the normal timing the far word writes at code 0
+at the slow corner, so every die would report code 0.
+
+The screen bench (gaiter/screen.py, the command bench screen) checks the sequencer
+against the transistors at ss_cold. It compiles the sequencer with a wrapper
+(benches/screen/screen_cosim.sv, range word 15 alone) and runs it in ngspice's d_cosim
+(Icarus, one input vector and one output vector) against the whole transistor macro at
+the screen timing (benches/screen.sp). The run stops when screen_done rises. It then finds
+the transistor result with a code sweep of the far slice at the same timing, stepping
+down from code 7 to the first code that leaves the far cell unwritten
+(benches/screen_sweep.sp), and prints both codes and their difference (code_error).
+
 Verification
 ------------
 

@@ -1,6 +1,6 @@
 # gaiter-bitline
 
-gaiter-bitline is a 16-word by 16-bit single-port 6T SRAM macro on IHP SG13G2 low-voltage devices, meant as the scratchpad of a small inference accelerator. It writes and reads at 100 MHz from 1.08 to 1.32 V and -40 to 125 C. A write pulls one bitline of each column to a column-local node (nvss), and a 3-bit bank of cap_cmim capacitors then drives that node below ground, so the cell farthest from both drivers flips within the wordline pulse. A read develops a differential on the bitlines, and a StrongARM latch resolves it into an SR latch that holds dout until the next read. A margin-screen test mode, which finds the weakest boost code that still writes, is planned (see the Margin screen document under doc/).
+gaiter-bitline is a 16-word by 16-bit single-port 6T SRAM macro on IHP SG13G2 low-voltage devices, meant as the scratchpad of a small inference accelerator. It writes and reads at 100 MHz from 1.08 to 1.32 V and -40 to 125 C. A write pulls one bitline of each column to a column-local node (nvss), and a 3-bit bank of cap_cmim capacitors then drives that node below ground, so the cell farthest from both drivers flips within the wordline pulse. A read develops a differential on the bitlines, and a StrongARM latch resolves it into an SR latch that holds dout until the next read. A margin-screen sequencer in SystemVerilog sits in front of the macro and, in test mode, finds the weakest boost code that still writes every cell (see the Margin screen document under doc/). A numpy and scipy model predicts the write margin, boost level, access time and failure probability from block runs at each corner.
 
 Every circuit is hand-written SPICE on the kit's sg13_lv devices and simulated in ngspice. The bitcell is drawn (layout/array.py, gdstk) and every bench simulates its extracted netlist, with its share of the bitline and wordline capacitance. The periphery is still simulated from its schematic, with estimated wire loads and the bitline and wordline resistance.
 
@@ -42,13 +42,30 @@ Each figure is the worst over the corners, temperatures and samples of its row, 
 | bitcell area (drawn block) | at most 14.1 um2 | 10.75 um2 | bitcell configuration, layout |
 | array area (drawn block) | at most 3040 um2 | 2313 um2 | gaiter_array configuration, layout |
 | array bitline capacitance, bl15 with 16 cells | at most 25 fF | 10.5 fF | array bench, ss_cold, extracted array |
-| model_ewm, screen_code, logic and flow rows | | not built yet, listed in signoff/pending | |
+| model_ewm, model against transistors | at most 40 mV | 12.8 mV (0.8 to 3.0 mV at the other corners) | model (model and far slice), ff_hot |
+| screen_code, sequencer against transistors | at most 1 code | 0 codes (both 2) | screen (sequencer in d_cosim with the macro, far-slice sweep), ss_cold |
+| logic_bench, failed checks | 0 | 0 of 71 | logic (RTL and behavioural model in Icarus) |
+| logic_reset, unknown outputs after reset | 0 | 0 | logic (Icarus) |
+| flow_routed, router violations | 0 | 0 | flow (sequencer through the OpenROAD flow) |
+| flow_setup, slow and fast corners, 5% derate | at least 0 ns | 3.22 ns | flow |
+| flow_hold, slow and fast corners, 5% derate | at least 0 ns | 0.12 ns | flow |
 
 The bitcell is balanced against the boost. At sf_cold its extended write margin is +58.7 mV mean with 26.0 mV sigma, -19.4 mV at mean - 3 sigma, so a weak sample needs the negative bitline to write. The sizing notes under doc/ give the candidates that were tried. The datasheet gives the figures per corner, and doc/crossings.rst the shortest benches at the crossings of the corners (none missed).
 
+## Planted faults
+
+Each fault is a patch under tests/faults/ that signoff applies to a copy of the project, and each must fail the row named.
+
+| Fault | Slip | Caught by | Figure with the fault |
+|---|---|---|---|
+| ballast_unit_size | the ballast capacitor drawn at the bank's unit size | nbl_floor | code 7 below -350 mV at ff_hot |
+| bank_unit_size | the bank units drawn at 2.97 um in place of 1.97 um | nbl_floor | -387.7 mV at ff_hot (nbl bench); it moves the model's code-6 boost level at ff_hot from -232 to -431 mV and its nvss capacitance from 191 to 249 fF (model bench on the patched copy) |
+| layout_tie_gap | the tile's substrate tie left out | bitcell DRC (LU.b) | |
+| screen_preset_skipped | the sequencer starts at the checkerboard writes without the inverse preset | logic_bench | 15 failed checks, and the stored-checkerboard case reports code 7 without screen_fail |
+
 ## Tools
 
-The project needs `signoff`, the project's sign-off command, installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failures that are all listed in signoff/pending. The other tools (ngspice 45, Magic, Netgen and KLayout for the drawn blocks, the IHP SG13G2 PDK under $PDK_ROOT, Python 3) are found where the machine has them, and the Python packages (numpy, pytest, matplotlib, gdstk, klayout) are installed into build/venv by the Makefile.
+The project needs `signoff`, the project's sign-off command, installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failures that are all listed in signoff/pending. The other tools (ngspice 45 with its d_cosim code model and Icarus Verilog, Magic, Netgen and KLayout for the drawn blocks, OpenROAD, Yosys and the OpenROAD flow scripts under $FLOW_HOME, the IHP SG13G2 PDK under $PDK_ROOT, Python 3) are found where the machine has them. .ci/run installs Icarus Verilog from the distribution when it is missing, and the Python packages (numpy, scipy, pytest, matplotlib, gdstk, klayout) are installed into build/venv by the Makefile.
 
 ## Bench times
 
@@ -94,7 +111,10 @@ The drawn core and its checks have targets of their own:
 | `make rules` | measures LU.b and the wide-metal spacing on the array |
 | `make layout-plots` | redraws doc/plots/bitcell_tile.png and gaiter_array.png |
 | `make crossings` | runs the shortest bench of each block at the crossings of the corners, outside CI, into doc/crossings.rst |
-| `make plots` | redraws the datasheet's waveform plots |
+| `make plots` | redraws the datasheet's plots (waveforms, butterfly, code levels, margins, read access) |
+| `make flow` | runs the sequencer through the OpenROAD flow under build/flow |
+| `make model-records` | runs the model at every corner into doc/model_records.rst |
+| `make leak-blocks` | measures the standby leakage block by block at ff_hot |
 
 ## Files
 
@@ -103,9 +123,12 @@ The drawn core and its checks have targets of their own:
 | cells/ | leaf cells, one subcircuit a file |
 | macro/ | the whole macro and the read slice (generated by tools/make_macro.py), the far slice, the array netlist (generated by layout/array.py) and the wire estimates |
 | benches/ | ngspice decks, one a bench, and their generated stimulus |
-| gaiter/ | stimulus sequences and measurement code |
+| gaiter/ | stimulus sequences, measurement code, and the logic and screen benches' commands |
+| rtl/ | the margin-screen sequencer and the behavioural model of the macro |
+| model/ | the numpy and scipy model, its block decks and the records generator |
+| flow/ | the OpenROAD flow script and constraints of the sequencer |
 | layout/ | the gdstk script of the bitcell tile and array, its plots, and the LU.b and wide-metal rule script |
 | signoff/ | the macro's sign-off configuration, the locked limits, the configurations of the drawn bitcell and array, and the pending list |
 | sizing/ | gm/ID and delay tables, generated by tools/sizing_tables.py |
-| doc/ | datasheet, design review, design failures, sizing notes, layout notes, crossings and the margin screen description |
+| doc/ | datasheet, margin screen, model records, design review, design failures, sizing notes, layout notes and crossings |
 | tests/ | pytest tests of the measurement code, the rule script and the generated files, and the planted faults |
