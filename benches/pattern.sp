@@ -23,12 +23,13 @@ xdut clk addr0 addr1 addr2 addr3
 .include array_start.spice
 
 * solver for a 3,300-device run
-* The macro runs with KLU, gear, a relative tolerance of 2e-3 and trtol 20, with steps of
-* up to 1 ns between edges. On a 6-cycle run at tt these cut the transient from 109 s to
-* 68 s of one core and moved the dout edges by at most 9 ps (14 to 32 ps at other corners
-* for each setting alone), far inside the strobe just before the next clock edge. Keep the 10 ps print step, since it also sets the first
-* step, and a larger one stalls gear integration near 0.55 ns.
-.option klu reltol=2e-3 trtol=20 method=gear
+* The macro runs with KLU, gear and a relative tolerance of 2e-3, with steps of up to 1 ns
+* between edges. That takes a run from about 26 to about 19 minutes of one core, and on
+* 6-cycle runs it moved the dout edges by 14 to 32 ps at some corners, far inside the
+* strobe just before the next clock edge. trtol 20 saved another quarter but stopped the tt and ff_hot runs
+* with "Timestep too small" in a kit input buffer. Keep the 10 ps print step, since it
+* also sets the first step, and a larger one stalls gear integration near 0.55 ns.
+.option klu reltol=2e-3 method=gear
 
 .csparam period_ns={tck_ns}
 .tran 10p {cycles*tck} 0 1n

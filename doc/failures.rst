@@ -251,3 +251,15 @@ A unit test rewrote the crossings document
 One test of tools/crossings.py called its report writer without pointing it at a
 temporary folder, so every `make test` replaced doc/crossings.rst with a one-row table.
 The test now writes into its own temporary folder, as the other report test does.
+
+Pattern runs stop with trtol 20
+-------------------------------
+
+The pattern bench first took a relative tolerance of 2e-3 and trtol 20, measured on a
+6-cycle run at tt. In the clean-clone CI run of commit 12605ab the whole 65-cycle runs at
+tt and ff_hot stopped with "Timestep too small" at 493 ns and 352 ns, on the internal node
+of a kit buffer that drives pre_n or clk, while the other four runs passed. Each setting
+was then run alone over the whole pattern. trtol 20 with the default tolerance stopped at
+tt again, and the relative tolerance of 2e-3 alone passed at every corner with 0 errors,
+so the bench keeps that. A 6-cycle run does not show the hazard, so a solver setting is
+only taken after whole runs at every corner.
