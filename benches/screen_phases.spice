@@ -1,8 +1,9 @@
 * Screen clock and phase sources
 
 * tester timing of the margin screen
-* The wordline pulse and the boost are cut short, so that the far word needs part of the
-* boost at ss_cold. The other phases keep their normal edges.
+* The wordline pulse and the boost are cut short, and the boost fires 0.2 ns ahead of the
+* wordline, so that it reaches the far bitline as the far wordline reaches its top and the
+* far word needs part of the boost at ss_cold. The other phases keep their normal edges.
 .param tck={tck_ns*1n}
 .param screen_wl_start_ns=2.0
 .param screen_wl_ns=0.26

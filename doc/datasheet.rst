@@ -11,7 +11,7 @@ drawn tile (capacitance only), and the periphery is simulated from its schematic
 estimated wire loads, so a transistor figure is marked "extracted bitcell". Model figures
 come from the numpy and scipy model (model/), whose parameters are fitted to block runs
 at the same corner. Unless a line says otherwise, the transistor figures are those of the
-clean-clone CI run of ``signoff run`` on 8 cores that the README names.
+clean-clone CI run of ``signoff run`` that the README names (commit 63ee207).
 
 Operation
 ---------
@@ -114,9 +114,12 @@ fails, and reports the weakest passing code on screen_code (screen_fail when cod
 fails). Its ports, sequence and behavioural model are described in the Margin screen
 document.
 
-Run the screen at the tester timing below. The boost is settled before a short wordline
-pulse opens, so that the far word needs part of the boost at the slow corner. The other
-phases keep their normal edges.
+Run the screen at the tester timing below. The boost fires 0.2 ns before a short wordline
+pulse, so that the far word needs part of the boost at the slow corner. At ss_cold the
+boost reaches the far bitline about 0.8 ns after nbl_en rises and the far wordline rises
+about 0.45 ns after wl_en, so the boosted level arrives as the far wordline reaches its
+top (far-slice sweep of the screen bench, waveforms at codes 1 and 2). The other phases
+keep their normal edges.
 
 .. list-table::
    :header-rows: 1
@@ -197,11 +200,11 @@ Measured figures
      - extracted bitcell, nbl on the far slice
    * - NBL headroom
      - 80 mV (mean - 3 sigma)
-     - 267 mV (ss_cold), 148 mV (sf_cold), 30 samples each
+     - 268 mV (ss_cold), 150 mV (sf_cold), 30 samples each
      - extracted bitcell, ewm on the far slice
    * - extended write margin at sf_cold
      - none
-     - +58.7 mV mean, 26.0 mV sigma, -19.4 mV at mean - 3 sigma
+     - +59.0 mV mean, 25.8 mV sigma, -18.5 mV at mean - 3 sigma
      - extracted bitcell, ewm, 30 samples
    * - read static noise margin at 1.08 V
      - 100 mV (mean - 3 sigma)

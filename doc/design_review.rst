@@ -233,10 +233,11 @@ simulated at that review.
        would then take about 17 minutes of one core, over the 15-minute aim, and the
        sign-off about 200 CPU minutes.
      - medium
-     - The pattern run's solver settings were measured on a 6-cycle run, and none was
-       kept, since each moved the dout edges by 14 to 32 ps at some corner. A pattern run
-       takes about 26 minutes of one core, and the sign-off about 227 CPU minutes, so the
-       budget stays unmet and is listed in signoff/pending.
+     - The pattern run keeps a relative tolerance of 2e-3, which passed whole runs at every
+       corner, and drops trtol 20, which stopped two whole runs (see the failure notes). A
+       pattern run takes 17 to 20 minutes of one core, and the sign-off about 199 CPU
+       minutes with the screen, model and flow benches, so the budget stays unmet and is
+       listed in signoff/pending.
      - the README's table of one-core times
    * - D3
      - The shared foot line carries 16 footer gates and the six NOR inputs of the plate
@@ -282,8 +283,9 @@ built. The screen timing stayed within the plan, and the write-headroom finding 
    * - S2
      - At ss_cold the far cell writes within tens of picoseconds of its wordline at any
        code, so a short pulse with the boost firing inside it gave no code ladder
-       (0.28 ns: code 7 fails, 0.29 ns: code 0 passes). With the boost settled before
-       the wordline, the ladder spans 0.245 to 0.28 ns of pulse, a few picoseconds a
+       (0.28 ns: code 7 fails, 0.29 ns: code 0 passes). With the boost fired 0.2 ns
+       before the wordline, so that it reaches the far bitline as the far wordline
+       reaches its top, the ladder spans 0.245 to 0.28 ns of pulse, a few picoseconds a
        code, and the far-slice sweep moved by one code between relative tolerances of
        1e-3 and 2e-3.
      - medium

@@ -222,10 +222,12 @@ code ladder at all: with a 0.28 ns wl_en pulse every code failed, and with 0.29 
 passed. The far cell at ss_cold writes within tens of picoseconds once its wordline is up,
 so a pulse long enough to open the far wordline writes it at any level, and the part of
 the pulse before the boost does most of the work. The screen timing now fires the boost at
-1.8 ns and opens the wordline at 2.0 ns, so that the far cell sees the settled boosted
-level for its whole pulse. The ladder then runs from code 7 failing at 0.245 ns to code 0
-passing at 0.28 ns, about 2.5 to 5 ps of pulse a code, and a 0.26 ns pulse puts the
-weakest passing code at 3.
+1.8 ns and opens the wordline at 2.0 ns. The boost takes about 0.8 ns from nbl_en to the
+far bitline at ss_cold and the far wordline about 0.45 ns from wl_en, so the boosted level
+arrives as the far wordline reaches its top. The ladder then runs from code 7 failing at
+0.245 ns to code 0 passing at 0.28 ns, about 2.5 to 5 ps of pulse a code, and a 0.26 ns
+pulse puts the weakest passing code at 3 (relative tolerance 1e-3) or 2 (2e-3, the
+screen bench's setting).
 
 Stale pass gates on the far slice's side columns
 ------------------------------------------------

@@ -217,8 +217,8 @@ be undefined:
 Screen on transistors
 ---------------------
 
-Run the screen at the tester timing given in the datasheet, in which the boost is settled
-before a 0.26 ns wordline pulse opens. At the normal timing the far word writes at code 0
+Run the screen at the tester timing given in the datasheet, in which the boost fires 0.2 ns
+before a 0.26 ns wordline pulse. At the normal timing the far word writes at code 0
 at the slow corner, so every die would report code 0.
 
 The screen bench (gaiter/screen.py, the command bench screen) checks the sequencer

@@ -24,7 +24,7 @@ Every circuit is hand-written SPICE on the kit's sg13_lv devices and simulated i
 
 ## Results
 
-Each figure is the worst over the corners, temperatures and samples of its row, as `signoff run` printed it in the clean-clone CI run on 8 cores (commit b65e743, which has the same circuits and benches as this one). The run column names the bench and the corner of the worst value. In every bench the bitcell is the extracted tile (capacitance only) and the rest of the circuit is the schematic. signoff labels such mixed rows "schematic", since the periphery has no layout, and the snm rows "configured" or "layout", since that bench holds the extracted tile alone.
+Each figure is the worst over the corners, temperatures and samples of its row, as `signoff run` printed it in the clean-clone CI run of commit 63ee207 on 6 cores (taskset -c 2-7), which ended SIGNOFF PASS for all three configurations. Later commits change only comments and documents. The array's bitline capacitance is from the earlier CI run of commit b65e743, whose array and benches are the same. The run column names the bench and the corner of the worst value. In every bench the bitcell is the extracted tile (capacitance only) and the rest of the circuit is the schematic. signoff labels such mixed rows "schematic", since the periphery has no layout, and the snm rows "configured" or "layout", since that bench holds the extracted tile alone.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -32,7 +32,7 @@ Each figure is the worst over the corners, temperatures and samples of its row, 
 | function, at every corner | 0 bits | 0 bits | pattern, all five corners |
 | read_access, far word and bit | at most 4.5 ns | 3.38 ns | read (read slice), ss_cold at -40 C |
 | write_far, default code 6 | at most 3.0 ns | 1.06 ns | write (far slice), sf_cold at 125 C |
-| nbl_headroom, mean - 3 sigma of 30 samples | at least 80 mV | 148 mV (sf_cold), 267 mV (ss_cold) | ewm (far slice), sf_cold and ss_cold |
+| nbl_headroom, mean - 3 sigma of 30 samples | at least 80 mV | 150 mV (sf_cold), 268 mV (ss_cold) | ewm (far slice), sf_cold and ss_cold |
 | nbl_floor, code 7 | at least -350 mV | -208 mV | nbl (far slice), ff_hot |
 | nbl_disturb, code 7 | at most 150 mV | 7.5 mV | nbl (far slice), ff_hot |
 | rsnm at 1.08 V, mean - 3 sigma of 30 samples | at least 100 mV | 202 mV | snm, fs_hot |
@@ -50,7 +50,7 @@ Each figure is the worst over the corners, temperatures and samples of its row, 
 | flow_setup, slow and fast corners, 5% derate | at least 0 ns | 3.22 ns | flow |
 | flow_hold, slow and fast corners, 5% derate | at least 0 ns | 0.12 ns | flow |
 
-The bitcell is balanced against the boost. At sf_cold its extended write margin is +58.7 mV mean with 26.0 mV sigma, -19.4 mV at mean - 3 sigma, so a weak sample needs the negative bitline to write. The sizing notes under doc/ give the candidates that were tried. The datasheet gives the figures per corner, and doc/crossings.rst the shortest benches at the crossings of the corners (none missed).
+The bitcell is balanced against the boost. At sf_cold its extended write margin is +59.0 mV mean with 25.8 mV sigma, -18.5 mV at mean - 3 sigma, so a weak sample needs the negative bitline to write. At ff_hot, which no locked row holds, the far cell is harder still to write: a 30-sample record run gave a headroom of -57.7 mV at mean - 3 sigma at the default code, with one sample unwritten. This is the open design item write_headroom_ff_hot in signoff/pending, described in the datasheet's known limitations. The sizing notes under doc/ give the candidates that were tried. The datasheet gives the figures per corner, and doc/crossings.rst the shortest benches at the crossings of the corners (none missed).
 
 ## Planted faults
 
@@ -69,27 +69,37 @@ The project needs `signoff`, the project's sign-off command, installed on the ma
 
 ## Bench times
 
-Each time is the wall time of one run in the clean-clone CI run on 8 cores, where every run has one core of its own and eight runs go side by side. The whole sign-off runs every row as the specification asks, and each time-out is at least three times the run it bounds (`minutes = 90` on the pattern bench, signoff's default of 30 minutes on the others).
+Each time is the wall time of one run, with one core of its own, in the clean-clone CI run of commit 63ee207 on 6 cores. The whole sign-off runs every row as the specification asks, and each time-out is at least three times the run it bounds (`minutes = 90` on the pattern bench, 60 on the screen bench, 10 on the model and flow benches, signoff's default of 30 minutes on the others).
 
 | Bench | Netlist | Runs | One run | Sum | Time-out |
 |---|---|---|---|---|---|
-| pattern | macro, 65 cycles | 6 | 25.3 to 27.0 min | 157 min | 90 min |
-| ewm | far slice, bisection of 6 to 7 transients and the default-code run | 60 samples | 43 s (63 s at most) | 43 min | 30 min |
-| read | read slice, 9 cycles | 10 | 105 s (132 s at most) | 18 min | 30 min |
-| power | macro, 9 cycles | 1 | 4.0 min | 4 min | 30 min |
-| write | far slice | 10 | 10 s | 1.7 min | 30 min |
-| snm | bitcell | 60 samples | 1 s | 0.8 min | 30 min |
-| leak | macro, idle | 1 | 41 s | 0.7 min | 30 min |
-| nbl | far slice | 1 | 14 s | 0.2 min | 30 min |
+| pattern | macro, 65 cycles | 6 | 17.0 to 20.0 min | 112 min | 90 min |
+| ewm | far slice, bisection of 6 to 7 transients and the default-code run | 60 samples | 29 to 47 s | 37 min | 30 min |
+| screen | macro with the sequencer in d_cosim, 44 cycles, and the far-slice code sweep | 1 | 21.6 min | 22 min | 60 min |
+| read | read slice, 9 cycles | 10 | 83 to 105 s | 15 min | 30 min |
+| model | block runs, 48-cell mismatch runs and the far-slice margin search | 5 | 56 to 64 s | 5.1 min | 10 min |
+| power | macro, 9 cycles | 1 | 3.8 min | 3.8 min | 30 min |
+| write | far slice | 10 | 8 to 14 s | 1.7 min | 30 min |
+| flow | sequencer through the OpenROAD flow on one core | 1 | 92 s | 1.5 min | 10 min |
+| snm | bitcell | 60 samples | 1 s | 0.7 min | 30 min |
+| leak | macro, idle | 1 | 40 s | 0.7 min | 30 min |
+| nbl | far slice | 1 | 10 s | 0.2 min | 30 min |
+| logic | Icarus, screen testbench and reset test | 1 | 0.4 s | 0 min | 30 min |
 | array, snm on the tile, DRC, LVS, faults | drawn blocks | | | about 2 min | |
 
-The benches add up to about 227 CPU minutes, against a budget of 180, and each pattern run takes about 26 minutes of one core against an aim of 15. The six pattern runs set both. The macro has 3,312 transistors, of which 1,536 are cells, 816 are the 24 kit registers, 368 are sense amplifiers and 288 are write drivers, and a pattern cycle costs about 960 Newton iterations. Sharing one plate driver among the 16 boost banks removed about 490 transistors. Looser solver settings (trtol 10 and 20, relative tolerance 2e-3, trapezoidal integration) were measured on a 6-cycle run at tt, ss_cold, ff_hot and 150 MHz, and each moved the dout edges by 14 to 32 ps at some corner, so none was kept. Gear integration of order 3 or 4 saved nothing on the same run (163, 167 and 162 s of one core for orders 2, 3 and 4 at tt). Stopping each passing margin transient once the far cell is written gave the same figures on three sf_cold samples but took longer (43 to 51 s against 39 to 45 s), so the margin bench keeps its whole transients. The budget is listed as unmet in signoff/pending.
+The benches add up to about 199 CPU minutes, against a budget of 180, so the budget stays unmet and is listed in signoff/pending. The six pattern runs and the screen run set it. These were tried:
 
-The whole CI run (unit tests, layout, rule script and `signoff run` on the three configurations) took 32.7 minutes (1961 s) on 8 cores, on a clean clone with an empty HOME, and ended SIGNOFF OPEN with exit 0. A repeat on commit ec71526, which only adds documents and an output-identical change to the macro generator, took 30.0 minutes (1801 s) with the same verdicts and figures. The six pattern runs start first and end after about 26 minutes, and the margin samples and read runs fill the other two cores meanwhile. A second clean-clone run limited to 2 cores with `taskset -c 0,1` (commit 4214a86, the same circuits and benches) took 108.1 minutes (6484 s) and ended with the same verdicts (bitcell and gaiter_array SIGNOFF PASS, gaiter_bitline SIGNOFF OPEN, exit 0) and the same figures. That is over the 90-minute aim for a 2-core machine and 12 minutes inside CI's limit of 120 minutes, so any bench added to the sign-off must first make the pattern runs cheaper. On 2 cores the pattern runs go in three pairs of about 25 minutes, and the margin samples, read runs and the rest take about 33 minutes after them.
+- A relative tolerance of 2e-3 in the pattern bench took a run from about 26 to about 19 minutes of one core, with 0 errors at every corner, and is kept.
+- trtol 20 with it took a run to about 14 minutes, but the whole runs at tt and ff_hot stopped with "Timestep too small" in a kit input buffer (CI run of commit 12605ab), and trtol 20 alone stopped at tt too, so it was dropped. The same settings stay in the screen bench, whose only corner (ss_cold) ran through in every run.
+- Gear integration of order 3 or 4 saved nothing on a 6-cycle run, and stopping each passing margin transient early took longer.
+- Sharing one plate driver among the 16 boost banks removed about 490 transistors. The macro has 3,312, of which 1,536 are cells, 816 the 24 kit registers, 368 sense amplifiers and 288 write drivers.
+- The screen run costs about 25 s a cycle against about 17 s for the pattern run, because the d_cosim bridges more than double the time points. Its thresholds and its stop at screen_done did not change the count.
+
+CI_TIMES_HERE
 
 ## Quick start
 
-Run the typical-corner pattern bench on the whole macro (about 26 minutes on one core for each of its two runs, 100 and 150 MHz):
+Run the typical-corner pattern bench on the whole macro (about 19 minutes on one core for each of its two runs, 100 and 150 MHz):
 
 ```
 make pattern
