@@ -95,7 +95,7 @@ The benches add up to about 199 CPU minutes, against a budget of 180, so the bud
 - Sharing one plate driver among the 16 boost banks removed about 490 transistors. The macro has 3,312, of which 1,536 are cells, 816 the 24 kit registers, 368 sense amplifiers and 288 write drivers.
 - The screen run costs about 25 s a cycle against about 17 s for the pattern run, because the d_cosim bridges more than double the time points. Its thresholds and its stop at screen_done did not change the count.
 
-CI_TIMES_HERE
+The whole CI run (unit tests, layout, rule script and `signoff run` on the three configurations) of commit 63ee207, on a clean clone with an empty HOME, took 108.4 minutes (6502 s) limited to 2 cores with `taskset -c 0,1`, within CI's limit of 120 minutes, and 40.2 minutes (2411 s) on the other 6 cores (`taskset -c 2-7`) at the same time. Both ended SIGNOFF PASS on the bitcell, gaiter_array and gaiter_bitline configurations with exit 0 and the same figures. The two runs shared the machine's memory, so each is somewhat slower than it would be alone, and on 2 cores the benches added up to about 209 CPU minutes. The last 8-core run, of commit 12605ab, took 23.5 minutes but is not a full run, because two pattern runs stopped early (see the failure notes).
 
 ## Quick start
 
