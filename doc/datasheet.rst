@@ -118,7 +118,8 @@ Run the screen at the tester timing below. The boost fires 0.2 ns before a short
 pulse, so that the far word needs part of the boost at the slow corner. At ss_cold the
 boost reaches the far bitline about 0.8 ns after nbl_en rises and the far wordline rises
 about 0.45 ns after wl_en, so the boosted level arrives as the far wordline reaches its
-top (far-slice sweep of the screen bench, waveforms at codes 1 and 2). The other phases
+top (waveforms at codes 1 and 2 from a scratch copy of the screen bench's far-slice sweep
+that saves them, extracted bitcell, not a committed run). The other phases
 keep their normal edges.
 
 .. list-table::
@@ -444,8 +445,8 @@ Known limitations
 -----------------
 
 The far cell's write headroom at the default code is thinnest at ff_hot, not at the slow
-corner where the specification holds it. Over 30 samples at ff_hot (ewm bench with its
-bracket widened to -0.9 and 0.1, extracted bitcell) the headroom is 70.1 mV mean with
+corner where the specification holds it. Over 30 samples at ff_hot (extracted bitcell, ``signoff sim benches/records.toml ewm
+--corner ff_hot --samples 30 --at bracket_strong=-0.9 --at bracket_weak=0.1``) the headroom is 70.1 mV mean with
 42.6 mV sigma, -57.7 mV at mean - 3 sigma, and one sample of the 30 was not written within
 the pulse at code 6. Code 7 gives about 38 mV more. Until the cell is rebalanced for
 ff_hot, expect write failures of weak far cells at fast, high-supply, hot conditions, and
