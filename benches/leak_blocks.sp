@@ -35,7 +35,7 @@ xbank bank_nvss bank_foot 0 0 0 0 0 boost_bank
 vwl wl_vdd 0 {vdd}
 xwl 0 0 0 wl_row wl_vdd 0 wl_driver
 vdrv drv_vdd 0 {vdd}
-xdriver 0 0 0 0 drv_foot drv_plate0 drv_plate1 drv_plate2 drv_vdd drv_vdd 0 boost_driver
+xdriver 0 drv_vdd 0 0 0 drv_foot drv_plate0 drv_plate1 drv_plate2 drv_vdd drv_vdd 0 boost_driver
 
 * one input register, clock and data low
 vreg reg_vdd 0 {vdd}

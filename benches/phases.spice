@@ -5,7 +5,7 @@
 vclk_s  clk_s  0 pulse(0 {vdd} 0 100p 100p {tck/2-100p} {tck})
 vpre_s  pre_s  0 pulse(0 {vdd} 0.95n 100p 100p 3.7n {tck})
 vwl_s   wl_s   0 pulse(0 {vdd} 1.15n 100p 100p 2.9n {tck})
-vnbl_s  nbl_s  0 pulse(0 {vdd} 1.75n 100p 100p 2.8n {tck})
+vnbl_s  nbl_s  0 pulse(0 {vdd} 1.75n 100p 100p 1.8n {tck})
 vsa_s   sa_s   0 pulse(0 {vdd} 2.55n 100p 100p 2.1n {tck})
 
 * kit buffers into the macro pins

@@ -28,7 +28,7 @@ xwe_load_n vss we_en vss vss sg13_lv_nmos w=9.0u l=0.13u as=2.16p ad=2.16p ps=19
 * far column periphery
 xpre bl blb pre_b vdd precharge
 xwd bl blb d we_en nvss vdd vss write_driver
-xdriver fire code0 code1 code2 foot plate0 plate1 plate2 vbst vdd vss boost_driver
+xdriver fire pre_b code0 code1 code2 foot plate0 plate1 plate2 vbst vdd vss boost_driver
 xbank nvss foot plate0 plate1 plate2 vfoot vss boost_bank
 
 * banks of the other 15 columns on the shared lines

@@ -42,7 +42,7 @@ def test_macro_has_every_cell_once():
 def test_macro_shares_one_boost_driver():
     text = (ROOT / "macro" / "gaiter_bitline.spice").read_text()
     drivers = [line for line in text.splitlines() if line.endswith(" boost_driver")]
-    assert drivers == ["xdriver fire c0 c1 c2 foot plate0 plate1 plate2 vdd vdd vss boost_driver"]
+    assert drivers == ["xdriver fire pre_b c0 c1 c2 foot plate0 plate1 plate2 vdd vdd vss boost_driver"]
     for column in range(16):
         assert f"xbank{column} nvss{column} foot plate0 plate1 plate2 vss vss boost_bank" in text
     for net in ("foot", "plate0", "plate1", "plate2"):

@@ -59,7 +59,7 @@ def phases():
         "xsense_buf sense sense_i vdd vss sg13g2_buf_8",
         "",
         "* shared boost driver",
-        "xdriver fire c0 c1 c2 foot plate0 plate1 plate2 vdd vdd vss boost_driver",
+        "xdriver fire pre_b c0 c1 c2 foot plate0 plate1 plate2 vdd vdd vss boost_driver",
         "",
         "* global lines across 16 columns of 3.0 um in Metal3",
         *(f"cwire_{net} {net} vss 9f" for net in GLOBAL_LINES),
