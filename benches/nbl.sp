@@ -1,6 +1,8 @@
-NBL floor and unselected-cell disturb at code 7
+NBL floor, unselected-cell disturb and device voltage
 
 .param tck_ns=10
+.param code=7
+.param hold_far=0
 .include phases.spice
 .include ../macro/far_slice.spice
 
@@ -15,14 +17,21 @@ vwe_s we_s 0 pwl(0 0 0.15n 0 0.25n {vdd})
 xd_drv  d  d_s  vdd 0 sg13g2_buf_2
 xwe_drv we we_s vdd 0 sg13g2_buf_2
 
-* strongest code
-vcode_s code_s 0 {vdd}
-xcode0_drv code0 code_s vdd 0 sg13g2_buf_2
-xcode1_drv code1 code_s vdd 0 sg13g2_buf_2
-xcode2_drv code2 code_s vdd 0 sg13g2_buf_2
+* boost code, the strongest unless set
+vcode0_s code0_s 0 {vdd*(code-2*floor(code/2))}
+vcode1_s code1_s 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vcode2_s code2_s 0 {vdd*floor(code/4)}
+xcode0_drv code0 code0_s vdd 0 sg13g2_buf_2
+xcode1_drv code1 code1_s vdd 0 sg13g2_buf_2
+xcode2_drv code2 code2_s vdd 0 sg13g2_buf_2
 
 * far slice
 xslice bl blb d we pre_n wl_en nbl_en code0 code1 code2 vbst vfoot vdd 0 far_slice
+
+* far cell held unwritten, a bench variant only
+* With hold_far=1 the far cell's qb is clamped to ground through 100 ohm, so its own pull-up
+* keeps q high and fights the written bitline for the whole pulse, as in a failed write.
+rhold_qb xslice.xcell15_15.qb 0 {hold_far > 0.5 ? 100 : 1e12}
 
 * stored data: the far cell holds 1, the cell at the driver 1, the other unselected cells 0
 .ic v(xslice.xcell15_15.q)={vdd} v(xslice.xcell15_15.qb)=0
@@ -46,7 +55,10 @@ xslice bl blb d we pre_n wl_en nbl_en code0 code1 code2 vbst vfoot vdd 0 far_sli
 .tran 10p 6n
 
 .control
-save v(bl) v(xslice.nvss) v(xslice.xcell15_15.q) v(xslice.xcell0_15.q) v(xslice.xcell1_15.qb) v(xslice.xcell2_15.qb) v(xslice.xcell3_15.qb)
+save v(bl) v(blb) v(vdd) v(xslice.nvss) v(xslice.foot) v(xslice.pre_b)
++ v(xslice.xwd.pd_bl) v(xslice.xwd.pd_blb) v(xslice.xwd.one_n) v(xslice.xwd.zero_n)
++ v(xslice.bl15_15) v(xslice.blb15_15) v(xslice.wl15_15) v(xslice.bl15_0)
++ v(xslice.xcell15_15.q) v(xslice.xcell15_15.qb) v(xslice.xcell0_15.q) v(xslice.xcell1_15.qb) v(xslice.xcell2_15.qb) v(xslice.xcell3_15.qb)
 + v(xslice.xcell4_15.qb) v(xslice.xcell5_15.qb) v(xslice.xcell6_15.qb) v(xslice.xcell7_15.qb)
 + v(xslice.xcell8_15.qb) v(xslice.xcell9_15.qb) v(xslice.xcell10_15.qb) v(xslice.xcell11_15.qb)
 + v(xslice.xcell12_15.qb) v(xslice.xcell13_15.qb) v(xslice.xcell14_15.qb)
@@ -54,6 +66,14 @@ run
 
 * lowest written-bitline level at the driver
 meas tran vbl_min min v(bl) from=1n to=6n
+
+* written bitline when the far wordline falls, the higher of its two ends
+let half = supply / 2
+meas tran vbl_end find v(bl) when v(xslice.wl15_15)=$&half fall=1
+meas tran vbl_far_end find v(xslice.bl15_15) when v(xslice.wl15_15)=$&half fall=1
+if vbl_far_end gt vbl_end
+  let vbl_end = vbl_far_end
+end
 
 * deepest dip among the high nodes of the unselected cells
 meas tran high0 min v(xslice.xcell0_15.q) from=1n to=6n
@@ -65,25 +85,75 @@ foreach row 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   end
 end
 
+* largest terminal voltage
+* Each pair is two terminals of one device on the boosted column: the write driver's
+* pull-downs and pull-ups, the precharge, the footer, the far cell's pass gates and the
+* pass gate of the unselected cell that holds 1 next to the driver. Bulks are vss and vdd.
+let vbl = v(bl)
+let vblb = v(blb)
+let vnvss = v(xslice.nvss)
+let vfar = v(xslice.bl15_15)
+let vfarb = v(xslice.blb15_15)
+let vnear = v(xslice.bl15_0)
+let vsup = v(vdd)
+let pairs = 0
+let pair = vecmax(abs(vbl - vnvss))
+let pairs = pairs + (pair - pairs) * (pair gt pairs)
+let pair = vecmax(abs(vblb - vnvss))
+let pairs = pairs + (pair - pairs) * (pair gt pairs)
+let pair = vecmax(abs(v(xslice.xwd.pd_bl) - vnvss))
+let pairs = pairs + (pair - pairs) * (pair gt pairs)
+let pair = vecmax(abs(v(xslice.xwd.pd_bl) - vbl))
+let pairs = pairs + (pair - pairs) * (pair gt pairs)
+let pair = vecmax(abs(v(xslice.xwd.pd_blb) - vnvss))
+let pairs = pairs + (pair - pairs) * (pair gt pairs)
+let pair = vecmax(abs(v(xslice.xwd.pd_blb) - vblb))
+let pairs = pairs + (pair - pairs) * (pair gt pairs)
+let pair = vecmax(abs(v(xslice.xwd.one_n) - vbl))
+let pairs = pairs + (pair - pairs) * (pair gt pairs)
+let pair = vecmax(abs(v(xslice.xwd.zero_n) - vblb))
+let pairs = pairs + (pair - pairs) * (pair gt pairs)
+let pair = vecmax(abs(vsup - vbl))
+let pairs = pairs + (pair - pairs) * (pair gt pairs)
+let pair = vecmax(abs(vsup - vblb))
+let pairs = pairs + (pair - pairs) * (pair gt pairs)
+let pair = vecmax(abs(v(xslice.pre_b) - vbl))
+let pairs = pairs + (pair - pairs) * (pair gt pairs)
+let pair = vecmax(abs(v(xslice.pre_b) - vblb))
+let pairs = pairs + (pair - pairs) * (pair gt pairs)
+let pair = vecmax(abs(v(xslice.foot) - vnvss))
+let pairs = pairs + (pair - pairs) * (pair gt pairs)
+let pair = vecmax(abs(vnvss))
+let pairs = pairs + (pair - pairs) * (pair gt pairs)
+let pair = vecmax(abs(vbl))
+let pairs = pairs + (pair - pairs) * (pair gt pairs)
+let pair = vecmax(abs(v(xslice.wl15_15) - vfar))
+let pairs = pairs + (pair - pairs) * (pair gt pairs)
+let pair = vecmax(abs(v(xslice.xcell15_15.q) - vfar))
+let pairs = pairs + (pair - pairs) * (pair gt pairs)
+let pair = vecmax(abs(v(xslice.wl15_15) - vfarb))
+let pairs = pairs + (pair - pairs) * (pair gt pairs)
+let pair = vecmax(abs(v(xslice.xcell15_15.qb) - vfarb))
+let pairs = pairs + (pair - pairs) * (pair gt pairs)
+let pair = vecmax(abs(vfar))
+let pairs = pairs + (pair - pairs) * (pair gt pairs)
+let pair = vecmax(abs(v(xslice.xcell0_15.q) - vnear))
+let pairs = pairs + (pair - pairs) * (pair gt pairs)
+let device_mv = 1000 * pairs
+
 * gate-oxide stress
-* A gate at vdd over a drain or source on the boosted nodes (the driver's pull-down and
-* pull-up, the precharge, the selected pass gate and the written cell's own devices) sees
-* vdd plus the boost. The time is that during which nvss stays 50 mV below ground.
+* A gate at vdd over a drain or source on the boosted nodes sees vdd plus the boost. The
+* time is that during which nvss stays 50 mV below ground, zero when it never does.
 meas tran nvss_min min v(xslice.nvss) from=1n to=6n
-meas tran q_min min v(xslice.xcell15_15.q) from=1n to=6n
-let deepest = vbl_min
-if nvss_min lt deepest
-  let deepest = nvss_min
+let oxide_time_ns = 0
+if nvss_min lt -0.05
+  meas tran stress_on when v(xslice.nvss)=-0.05 fall=1
+  meas tran stress_off when v(xslice.nvss)=-0.05 rise=1
+  let oxide_time_ns = 1e9 * (stress_off - stress_on)
 end
-if q_min lt deepest
-  let deepest = q_min
-end
-meas tran stress_on when v(xslice.nvss)=-0.05 fall=1
-meas tran stress_off when v(xslice.nvss)=-0.05 rise=1
 
 let vbl_min_mv = 1000 * vbl_min
+let vbl_end_mv = 1000 * vbl_end
 let dip_mv = 1000 * (supply - lowest)
-let oxide_peak_mv = 1000 * (supply - deepest)
-let oxide_time_ns = 1e9 * (stress_off - stress_on)
-print vbl_min_mv dip_mv oxide_peak_mv oxide_time_ns
+print vbl_min_mv vbl_end_mv dip_mv device_mv oxide_time_ns
 .endc
