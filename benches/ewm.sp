@@ -47,14 +47,20 @@ xslice bl blb d we pre_n wl_en nbl_en code0 code1 code2 vbst vfoot vdd 0 far_sli
 
 .param bracket_strong=-0.35
 .param bracket_weak=0.6
+.param search_tries=11
 .csparam supply={vdd}
 .csparam code_default={code_default}
 .csparam bracket_strong={bracket_strong}
 .csparam bracket_weak={bracket_weak}
+.csparam search_tries={search_tries}
 * solver
 * Steps of up to 40 ps and a relative tolerance of 1e-3 move the margin by about 1 mV
-* against 10 ps and 1e-4, and cut the run time by about a third.
-.option reltol=1e-3
+* against 10 ps and 1e-4, and cut the run time by about a third. Gear integration stopped
+* with "timestep too small" in a kit input buffer near 0.5 ns in some searches at 1.32 V,
+* -40 C, depending on the transients before. Trapezoidal integration ran those searches
+* through and moved the margin by 0.2 to 10 mV, inside the search's 5 mV steps at the cell's
+* slope, for the same run time.
+.option reltol=1e-3 method=trap
 
 * The run ends 1 ns after wl_en falls, because a slow sample's far wordline can fall after 4.7 ns.
 .tran 10p 5.2n 0 40p
@@ -72,7 +78,7 @@ let vfoot_top = 0.4
 let knob_strong = bracket_strong
 let knob_weak = bracket_weak
 let halvings = 7
-let tries = 11
+let tries = search_tries
 let resolution = 0.005
 let half = supply / 2
 let tenth = supply / 10
