@@ -20,14 +20,21 @@ generate: setup
 	$(PYTHON) tools/make_macro.py
 	$(PYTHON) -m gaiter.stimulus
 
-# Typical-corner pattern run on the whole macro
-pattern: setup
-	signoff sim $(CONFIG) pattern --corner tt
+# Typical-corner pattern run on the whole macro, at 100 MHz only
+# Every target that simulates depends on layout, since each bench simulates the drawn
+# bitcell (build/layout/bitcell.gds); the layout script takes under a second.
+# --at tck_ns=10 leaves out the 150 MHz row's run. The run prints its cycles as it goes into
+# its run.log; PATTERN_OUT is signoff's own default folder, named so that the echo can give it.
+PATTERN_OUT := build/signoff/gaiter_bitline.sim.pattern
+pattern: layout
+	@echo "== pattern bench at tt, 100 MHz only (one run, about 20 minutes of one core)"
+	@echo "== progress: tail -f $(PATTERN_OUT)/spec/pattern/tt_tck_ns_10.0/run.log"
+	signoff sim $(CONFIG) pattern --corner tt --at tck_ns=10 --out $(PATTERN_OUT)
 
 # One bench at one corner: make bench BENCH=write CORNER=ss_cold
 BENCH ?= write
 CORNER ?= tt
-bench: setup
+bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Unit tests of the measurement code
@@ -59,7 +66,7 @@ flow: setup
 	$(PYTHON) flow/run.py
 
 # Datasheet plots, committed under doc/plots
-plots: setup
+plots: layout
 	$(PYTHON) tools/plot_datasheet.py
 
 # Bitcell tile and array layout, under build/layout
@@ -73,7 +80,7 @@ layout-plots: layout
 
 # Shortest benches at the crossings of the corners, outside CI
 .PHONY: crossings
-crossings: setup
+crossings: layout
 	$(PYTHON) tools/crossings.py
 
 # Latch-up and wide-metal spacing on the array layout
@@ -83,10 +90,10 @@ rules: layout
 
 # Model records at every corner, written to doc/model_records.rst
 .PHONY: model-records
-model-records: setup
+model-records: layout
 	$(PYTHON) -m model.records
 
 # Standby leakage by block, for the datasheet
 .PHONY: leak-blocks
-leak-blocks: setup
+leak-blocks: layout
 	signoff sim benches/records.toml leak_blocks --corner ff_hot --out build/leak_blocks

@@ -29,15 +29,57 @@ xdut clk addr0 addr1 addr2 addr3
 * strobe just before the next clock edge. trtol 20 saved another quarter but stopped the tt and ff_hot runs
 * with "Timestep too small" in a kit input buffer. Keep the 10 ps print step, since it
 * also sets the first step, and a larger one stalls gear integration near 0.55 ns.
+* reltol=3e-3 stopped the tt run at 31.6 ns (cycle 4) with "Timestep too small" on
+* xpre_drv.net1, so 2e-3 stays; with it the tt run at 100 MHz passed the march pattern in 17.6
+* minutes, dout settled at least 6.5 ns before each strobe.
 .option klu reltol=2e-3 method=gear
 
 .csparam period_ns={tck_ns}
+.csparam cycles_n={cycles}
 .tran 10p {cycles*tck} 0 1n
 
 .control
 save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+
+* progress in run.log
+* The run stops at every fifth clock edge, prints the cycles done and the time of day, and
+* resumes. The clock source already sets a breakpoint at each edge, so the stops add hardly a
+* time point: on a 9-cycle run at tt the dout file had the same 1,420 rows as without stops,
+* times within 3 fs and levels within 0.1 nV; the whole tt run had one row more in 10,253,
+* dout within 1.5 uV, the same errors and settling, and took as long. At the first stop ngspice
+* prints "doAnalyses: Too many iterations without convergence"; it is the stale message of the
+* first Newton attempt at the operating point, which gmin stepping solved, and shows with a
+* stop at 1 ps too. A run that aborts says where it stopped and is not resumed, since a
+* resume would start it again from time 0.
+let tck_s = period_ns * 1e-9
+let every = 5
+let done = every
+let t_stop = done * tck_s
+stop when time > $&t_stop
 run
+let t_now = time[length(time) - 1]
+while t_now > t_stop - tck_s / 2 and done < cycles_n
+  echo pattern: $&done of $&cycles_n cycles simulated at `date +%T`
+  delete all
+  let done = done + every
+  if done < cycles_n
+    let t_stop = done * tck_s
+    stop when time > $&t_stop
+  else
+    let done = cycles_n
+    let t_stop = done * tck_s
+  end
+  resume
+  let t_now = time[length(time) - 1]
+end
+if t_now > t_stop - tck_s / 2
+  echo pattern: $&done of $&cycles_n cycles simulated at `date +%T`
+else
+  let cycle_now = floor(t_now / tck_s) + 1
+  echo pattern: the run stopped in cycle $&cycle_now of $&cycles_n at $&t_now s
+end
+
 set wr_singlescale
 set wr_vecnames
 echo $&period_ns > period.txt

@@ -12,6 +12,8 @@ SEQUENCER_SOURCES = ["rtl/screen_sequencer.sv", "benches/screen/screen_cosim.sv"
 FAIL_CODE = 8
 
 INCLUDE_LINE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
+ERROR_LINE = re.compile(r"^\s*(Error|ERROR)\b", re.MULTILINE)
+ABORT_LINE = re.compile(r"simulation\(s\) aborted|simulation aborted|Timestep too small", re.IGNORECASE)
 NUMBER = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
 
 
@@ -41,6 +43,13 @@ def printed_value(text, name):
     return float(found[0])
 
 
+def as_flag(value, name):
+    """A printed flag, which must be 0 or 1."""
+    if value not in (0, 1):
+        raise ScreenError(f"{name} = {value:g} is not 0 or 1")
+    return int(value)
+
+
 def as_code(value, name):
     """A printed code, which must be a whole number from 0 to 8."""
     if value != int(value) or not 0 <= value <= FAIL_CODE:
@@ -55,9 +64,9 @@ def sweep_code(text):
 
 def sequencer_code(text):
     """The sequencer's result at the end of the macro run, 8 for screen_fail."""
-    if printed_value(text, "done_now") != 1:
+    if as_flag(printed_value(text, "done_now"), "done_now") != 1:
         raise ScreenError("the sequencer did not assert screen_done within the run")
-    if printed_value(text, "fail_now") == 1:
+    if as_flag(printed_value(text, "fail_now"), "fail_now") == 1:
         return FAIL_CODE
     return as_code(printed_value(text, "code_now"), "code_now")
 
@@ -77,16 +86,34 @@ def run(command, folder, log_name):
 def simulate(deck_name, folder, header, netlist):
     deck = folder / deck_name
     deck.write_text(prepare_deck(BENCHES / deck_name, header, netlist))
-    text = run(["ngspice", "-b", deck.name], folder, deck.with_suffix(".log").name)
-    if re.search(r"^\s*(Error|ERROR)\b", text, re.MULTILINE):
-        raise ScreenError(f"ngspice reported an error in {deck_name}")
+    log = deck.with_suffix(".log").name
+    text = run(["ngspice", "-b", deck.name], folder, log)
+    if ERROR_LINE.search(text):
+        raise ScreenError(f"ngspice reported an error in {deck_name}, see {log}")
+    if ABORT_LINE.search(text):
+        raise ScreenError(f"ngspice stopped a simulation of {deck_name} before its end, see {log}")
     return text
 
 
+def result(reader, text, deck_name):
+    """A code read from a deck's log, with the deck named in any error."""
+    try:
+        return reader(text)
+    except ScreenError as error:
+        raise ScreenError(f"{deck_name}: {error}") from None
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise ScreenError(f"{name} is not set; the screen bench runs under signoff, which sets it")
+    return value
+
+
 def main():
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder = pathlib.Path(environment("SIGNOFF_DIR"))
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
 
     # compile the sequencer for d_cosim
     sources = [str(ROOT / source) for source in SEQUENCER_SOURCES]
@@ -94,12 +121,12 @@ def main():
 
     # find the transistor result on the far slice
     sweep = simulate("screen_sweep.sp", folder, header, netlist)
-    transistor = sweep_code(sweep)
+    transistor = result(sweep_code, sweep, "screen_sweep.sp")
     print(f"screen: far-slice sweep gives code {transistor}", flush=True)
 
     # run the sequencer against the macro
     macro = simulate("screen.sp", folder, header, netlist)
-    sequencer = sequencer_code(macro)
+    sequencer = result(sequencer_code, macro, "screen.sp")
     print(f"screen: sequencer reports code {sequencer}", flush=True)
 
     print(f"transistor_code = {transistor}")
@@ -110,6 +137,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (ScreenError, KeyError, OSError) as error:
+    except (ScreenError, OSError) as error:
         print(f"screen: {error}", file=sys.stderr)
         sys.exit(1)

@@ -27,11 +27,20 @@ def checkerboard(word, inverse=False):
 
 
 def pattern_cycles():
-    """An idle read, then the checkerboard and its inverse, each written to every word and read back."""
+    """An idle read, then a march of the checkerboard and its inverse, 65 cycles.
+
+    The checkerboard is written to every word in ascending order; then, word by word in
+    ascending order, each word's checkerboard is read and its inverse written; then the
+    inverse is read from every word in ascending order. A decoder that opens a second row
+    for some address, or the wrong row, leaves a word holding the other word's data when it
+    is read, which writing every word before reading any of them would hide wherever the
+    aliased words share their checkerboard.
+    """
     cycles = [Cycle(False, 0)]
-    for inverse in (False, True):
-        cycles += [Cycle(True, word, checkerboard(word, inverse)) for word in range(WORDS)]
-        cycles += [Cycle(False, word) for word in range(WORDS)]
+    cycles += [Cycle(True, word, checkerboard(word)) for word in range(WORDS)]
+    for word in range(WORDS):
+        cycles += [Cycle(False, word), Cycle(True, word, checkerboard(word, inverse=True))]
+    cycles += [Cycle(False, word) for word in range(WORDS)]
     return cycles
 
 

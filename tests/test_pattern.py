@@ -131,3 +131,33 @@ def test_main_prints_errors(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert pattern.main() == 0
     assert "errors = 0" in capsys.readouterr().out
+
+
+def aliased_outputs(cycles, period_ns=PERIOD, vdd=VDD, skew_ns=3.0):
+    """dout of a macro whose decoder ignores addr3, so each address opens its own row and the one 8 away.
+
+    Rows start at the inverse checkerboard, as the deck's .ic lines set them. A write sets both rows;
+    a read whose two rows disagree drives dout to the middle of the supply.
+    """
+    rows = [stimulus.checkerboard(word, inverse=True) for word in range(stimulus.WORDS)]
+    times = np.arange(0, len(cycles) * period_ns + 0.01, 0.05) * 1e-9
+    outputs = np.zeros((len(times), stimulus.BITS))
+    for index, cycle in enumerate(cycles):
+        opened = (cycle.address, cycle.address ^ 8)
+        if cycle.write:
+            for row in opened:
+                rows[row] = cycle.data
+            continue
+        start = (index * period_ns + skew_ns) * 1e-9
+        for bit in range(stimulus.BITS):
+            levels = {rows[row] >> bit & 1 for row in opened}
+            outputs[times >= start, bit] = vdd * levels.pop() if len(levels) == 1 else vdd / 2
+    return times, outputs
+
+
+def test_march_order_catches_an_address_alias():
+    cycles = stimulus.pattern_cycles()
+    times, outputs = aliased_outputs(cycles)
+    errors, bits = pattern.count_errors(times, outputs, PERIOD, VDD, cycles)
+    assert bits == 512
+    assert errors >= 8 * stimulus.BITS
