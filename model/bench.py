@@ -9,7 +9,7 @@ import time
 import numpy as np
 
 from . import access, boost, fit, mismatch, write
-from .spice import ERROR, Corner, SimulationError, deck
+from .spice import ERROR, Corner, SimulationError, deck, number
 
 KNOB_STRONG = -1.0
 KNOB_WEAK = 1.0
@@ -27,13 +27,13 @@ def default_code(corner):
     return int(found[1])
 
 
-def far_margin(corner):
-    """Transistor margin of the far slice, nominal"""
+def far_slice(corner, code):
+    """Transistor margin of the far slice, nominal, and its lowest bitline level at the default code"""
     # start every far-column cell at 1
     initial = "\n".join(f".ic v(xslice.xcell{row}_15.q)={{vdd}} v(xslice.xcell{row}_15.qb)=0" for row in range(16))
     start = time.monotonic()
     path = corner.folder / "far_ewm.sp"
-    path.write_text(deck("far_ewm", corner, initial=initial, knob_strong=KNOB_STRONG, knob_weak=KNOB_WEAK))
+    path.write_text(deck("far_ewm", corner, initial=initial, knob_strong=KNOB_STRONG, knob_weak=KNOB_WEAK, code=code))
     log = corner.folder / "far_ewm.log"
     with open(log, "w") as output:
         done = subprocess.run(["ngspice", "-b", str(path)], cwd=corner.folder, stdout=output,
@@ -44,10 +44,14 @@ def far_margin(corner):
     found = re.findall(r"^far_margin_mv\s*=\s*(\S+)", text, re.M)
     if len(found) != 1:
         raise SimulationError(f"the far-slice search printed no margin (no bracket, or not closed to 5 mV); see {log}")
+    level = re.findall(r"^far_level_mv\s*=\s*(\S+)", text, re.M)
+    if len(level) != 1:
+        raise SimulationError(f"the far slice printed no level at the default code; see {log}")
+
     # count the transients of the search
     steps = len(re.findall(r"^step \d+:", text, re.M))
-    progress(f"far-slice search: {steps} transients, {time.monotonic() - start:.1f} s")
-    return float(found[0]) / 1000
+    progress(f"far slice: {steps} search transients and one at code {code}, {time.monotonic() - start:.1f} s")
+    return number(found[0]) / 1000, number(level[0]) / 1000
 
 
 def plain(value):
@@ -73,20 +77,22 @@ def main():
     code = default_code(corner)
     peak, decayed = boost.boost_level(code, corner.vdd, params)
     read_ns = access.access_time(params) * 1e9
-    progress(f"model margin {1000 * margin:.1f} mV ({branch} level)")
+    progress(f"model margin {1000 * margin:.1f} mV ({branch} level), level {1000 * peak:.1f} mV at code {code}")
 
     # spread the bitcell under mismatch
     spread = mismatch.spread(corner, params, margin - peak, progress)
 
-    # search the transistor margin
-    progress("far-slice margin search")
-    transistor = far_margin(corner)
+    # search the transistor margin and take the transistor level
+    progress("far-slice margin search and level at the default code")
+    transistor, transistor_level = far_slice(corner, code)
 
     figures = {
         "ewm_mv": 1000 * margin,
         "transistor_ewm_mv": 1000 * transistor,
         "ewm_error_mv": 1000 * abs(margin - transistor),
         "boost_default_mv": 1000 * peak,
+        "transistor_level_mv": 1000 * transistor_level,
+        "level_error_mv": 1000 * abs(peak - transistor_level),
         "boost_default_end_mv": 1000 * decayed,
         "access_ns": read_ns,
         "trip_mv": 1000 * params["v_trip"],

@@ -2,8 +2,12 @@
 
 import numpy as np
 
-UNSELECTED = 15
-DECAY_STEPS = 200
+from .fit import COLUMN_CELLS, saddle_law
+from .spice import SimulationError
+
+UNSELECTED = COLUMN_CELLS - 1
+STEP = 0.5e-12
+EDGE_SHARE = 0.8
 
 
 def selected_capacitance(code, plates):
@@ -26,22 +30,82 @@ def boost_step(code, vbst, params):
     return -swing * selected_capacitance(code, params["c_plates"]) / total
 
 
+def plate_share(time, params):
+    """Share of the plate swing done at a time"""
+    # a linear edge through t_plate, its 10-90% time stretched to the whole swing
+    full = params["plate_edge"] / EDGE_SHARE
+    return np.clip((time - params["t_plate"]) / full + 0.5, 0.0, 1.0)
+
+
+def cell_current(level, written, params):
+    """Current that the far cell pushes into the bitline, while it holds its 1 or once written"""
+    if any(key not in params for key in ("cell_level", "cell_written", "cell_held_level", "cell_held")):
+        raise SimulationError("the far cell's current table (block fight) is missing")
+    if written:
+        return float(np.interp(level, params["cell_level"], params["cell_written"]))
+    return float(np.interp(level, params["cell_held_level"], params["cell_held"]))
+
+
 def bitline_drain(level, params):
-    # I = 15 I_leak(level), the unselected pass gates alone
+    # I = 15 I_leak(level), the unselected pass gates
     leak = np.interp(-level, -params["leak_level"], params["leak_current"])
     return UNSELECTED * leak
 
 
-def boost_level(code, vbst, params, hold=None):
-    """Lowest bitline level at the driver, and the level at the end of the far wordline pulse."""
-    total = total_capacitance(params["c_bank"], params["c_column"])
-    start = params["v_pre"] + boost_step(code, vbst, params)
-    hold = params["t_off"] - params["t_plate"] if hold is None else hold
+def driver_resistance(nvss, params):
+    """Write driver resistance, straight between its fits at ground and at a boosted nvss"""
+    share = np.clip(nvss / params["boosted_nvss"], 0.0, 1.0)
+    return params["r_driver"] + share * (params["r_driver_boosted"] - params["r_driver"])
 
-    # decay: dV/dt = I_drain / C_total, up to ground at most
-    # A level above ground (code 0) is left as it is, because the leakage table starts at ground.
-    ceiling = max(start, 0.0)
-    level = start
-    for _ in range(DECAY_STEPS):
-        level = min(level + bitline_drain(level, params) * hold / DECAY_STEPS / total, ceiling)
-    return start, level
+
+def held_flip(level, params):
+    """Time at which the far cell flips with its level held from the wordline's rise"""
+    law = params["flat_law"]
+    if level >= law["v_trip"]:
+        return np.inf
+    return params["t_on"] + saddle_law(level, law["v_trip"], law["t_start"], law["k"])
+
+
+def boost_level(code, vbst, params, step=STEP):
+    """Lowest bitline level at the driver while the far wordline is on, and the level as the footers return"""
+    total = total_capacitance(params["c_bank"], params["c_column"])
+    selected = selected_capacitance(code, params["c_plates"])
+    swing = plate_swing(vbst, params["swing_gain"], params["swing_offset"])
+    wire = COLUMN_CELLS * params["r_wire"]
+    flip = held_flip(params["v_pre"], params)
+
+    # code 0 keeps the footers on, at the pre-boost level until the cell flips
+    if code == 0:
+        level = 0.0 if flip <= params["t_off"] else params["v_pre"]
+        return level, level
+
+    # held by the footer until it turns off, near ground once the cell has flipped
+    written = flip <= params["t_foot"]
+    level = 0.0 if written else params["v_pre"]
+    current = cell_current(level, written, params)
+    lowest = level
+
+    # the footers' turn-off steps nvss before the plates move
+    nvss = level * params["r_footer"] / (params["r_driver"] + params["r_footer"]) + params["foot_step"]
+
+    # The cell flips at its held-level time where no passage law was fitted. The boost would
+    # only hasten it, so the fight and its lift are not understated.
+    law = params.get("step_law")
+    state = -np.sqrt(law["rate"] * max(law["v_held"] - law["v_trip"], 0.0)) if law else 0.0
+
+    # float: C_total dV/dt = -C_selected d(plate)/dt + I_cell + 15 I_leak, level = V + I_cell R_driver(V)
+    times = np.arange(params["t_foot"], min(params["t_return"], params["t_off"]), step)
+    shares = plate_share(times, params)
+    for time, share in zip(times[1:], np.diff(shares)):
+        far = level + current * wire
+        if not written:
+            written = time >= flip
+            if law and time >= params["t_plate"] + law["t_start"]:
+                # dx/dt = rate (v_trip - far level) + x^2, flipped once x passes 1 / step
+                state += step * (law["rate"] * (law["v_trip"] - far) + state ** 2)
+                written |= state > 1 / step
+        current = cell_current(far, written, params)
+        nvss += (-swing * selected * share + (current + bitline_drain(level, params)) * step) / total
+        level = nvss + current * driver_resistance(nvss, params)
+        lowest = min(lowest, level)
+    return lowest, level

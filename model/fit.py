@@ -10,6 +10,10 @@ from .spice import SimulationError, number, simulate
 RAMP_V = 0.2
 COLUMN_CELLS = 16
 OVERDRIVES = (0.003, 0.008, 0.015, 0.03, 0.05, 0.08, 0.12, 0.18, 0.26)
+BOOSTED_NVSS = -0.25
+CELL_START = 0.03
+CELL_STEP = 0.025
+CELL_DEEPEST = -0.46
 
 
 def one(rows, key, width):
@@ -45,26 +49,33 @@ def capacitances(corner):
 
 
 def write_path(corner):
-    points = np.array(one(simulate(corner, "path"), "path", 3))
-    current, bitline, nvss = points.T
+    rows = simulate(corner, "path", boosted=f"{BOOSTED_NVSS}")
+    current, bitline, nvss = np.array(one(rows, "path", 3)).T
+    boosted_current, boosted_bitline, boosted_nvss = np.array(one(rows, "path_boosted", 3)).T
 
     # R = slope of each drop against the forced current
     r_driver = np.polyfit(current, bitline - nvss, 1)[0]
     r_footer = np.polyfit(current, nvss, 1)[0]
-    return {"r_driver": r_driver, "r_footer": r_footer}
+    r_boosted = np.polyfit(boosted_current, boosted_bitline - boosted_nvss, 1)[0]
+    return {"r_driver": r_driver, "r_footer": r_footer, "r_driver_boosted": r_boosted,
+            "boosted_nvss": float(boosted_nvss[0])}
 
 
 def boost(corner, c_column):
     swings = [round(corner.vdd * share, 4) for share in (0.5, 1.0)]
     banks = "\n".join(f"xbank{k} nvss{k} foot plate0 plate1 plate2 0 0 boost_bank\ncbl{k} nvss{k} 0 {c_column:.4e}"
                       for k in range(COLUMN_CELLS))
-    rows = np.array(one(simulate(corner, "boost", banks=banks, swings=" ".join(map(str, swings))), "boost", 9))
+    rows = np.array(one(simulate(corner, "boost", banks=banks, swings=" ".join(map(str, swings))), "boost", 12))
     vbst, t_plate, edge = rows[:, 0], rows[:, 1], rows[:, 2]
     plate_swing = np.column_stack([rows[:, 3] - rows[:, 4], rows[:, 5] - rows[:, 6], rows[:, 7] - rows[:, 8]])
+    t_foot, t_return, foot_step = rows[-1, 9], rows[-1, 10], rows[-1, 11]
+    if not t_plate[-1] > t_foot or not t_return > t_plate[-1]:
+        raise SimulationError("block boost gave no footer window around the plate edge")
 
     # fit the swing against vbst, a straight line through both runs
     gain, offset = np.polyfit(vbst, plate_swing.mean(axis=1), 1)
     return {"t_plate": float(t_plate[-1]), "plate_edge": float(edge[-1]),
+            "t_foot": float(t_foot), "t_return": float(t_return), "foot_step": float(foot_step),
             "swing_gain": float(gain), "swing_offset": float(offset),
             "plate_swing_full": [float(value) for value in plate_swing[-1]]}
 
@@ -106,6 +117,36 @@ def leakage(corner):
     if np.any(rows[:, 2] < corner.vdd / 2):
         raise SimulationError("the unselected cell lost its 1 against the negative bitline")
     return {"leak_level": rows[:, 0], "leak_current": np.abs(rows[:, 1])}
+
+
+def cell_table(rows, vdd):
+    """Far cell current against the level, held rows kept only where the cell still held"""
+    found = np.array(one(rows, "cell", 4))
+    found = found[np.argsort(found[:, 0])]
+    level, held, written, q_held = found.T
+    holding = q_held > vdd / 2
+    if holding.sum() < 4:
+        raise SimulationError(f"block fight held the cell at only {holding.sum()} levels")
+    return {"cell_level": level, "cell_written": written,
+            "cell_held_level": level[holding], "cell_held": held[holding]}
+
+
+def far_cell(corner, params):
+    # start above the trip, so that the cell holds until the edge, and reach up to the supply,
+    # where a cell that is never written lifts the floating bitline
+    start = max(params["v_pre"], params["v_trip"] + CELL_START)
+    levels = np.arange(corner.vdd, CELL_DEEPEST, -CELL_STEP)
+
+    # step the level with the plate edge once the wordline has settled
+    rise = params["wl_rise"] / 0.8
+    wl_start = 0.3e-9
+    step_start = wl_start + rise + 0.2e-9
+    step_end = step_start + params["plate_edge"] / 0.8
+    rows = simulate(corner, "fight", levels=" ".join(f"{level:.4f}" for level in levels),
+                    start_level=f"{start:.5f}", wl_start=f"{wl_start * 1e9:.4f}",
+                    wl_end=f"{(wl_start + rise) * 1e9:.4f}", step_start=f"{step_start * 1e9:.4f}",
+                    step_end=f"{step_end * 1e9:.4f}", t_sample=f"{step_end:.4e}", stop=f"{step_end * 1e9 + 0.05:.3f}")
+    return cell_table(rows, corner.vdd)
 
 
 def saddle_law(level, v_trip, t_start, k):
@@ -189,6 +230,8 @@ def gather(corner, progress=print):
     params |= trip(corner)
     params |= leakage(corner)
     params["v_pre"] = pre_boost_level(params)
+    progress("far cell current, held and written")
+    params |= far_cell(corner, params)
     progress("bitcell flip time, level held")
     params["flat_table"] = flat_flips(corner, params)
     params["flat_law"] = fit_flip(*params["flat_table"][:2], params["v_trip"])

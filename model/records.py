@@ -89,8 +89,8 @@ def document(config, results):
         "level and the failure probability under mismatch from short block runs at each corner. This page "
         "holds the model's figures that are too long to print in CI: the boost level at every code, and the "
         "tails of the write headroom and the read margin from 4 to 6 sigma. Every figure on this page is a "
-        "model figure, except the transistor margin, which the model bench takes from the far slice "
-        "(extracted bitcell, schematic periphery) for comparison.",
+        "model figure, except the transistor margin and the transistor level, which the model bench takes "
+        "from the far slice (extracted bitcell, schematic periphery) for comparison.",
         "",
         "You can repeat the records with the command below. It runs the model bench once at every corner, "
         "two corners at a time, and rewrites this page.",
@@ -126,16 +126,35 @@ def document(config, results):
                      f"model, and far slice with extracted bitcell and schematic periphery, {run[result['corner']]}"])
     text += [table(["Corner", "Branch", "Model (mV)", "Transistors (mV)", "Error (mV)", "Source"], rows), ""]
 
-    # boost level at every code
+    # boost level against transistors
     text += ["Boost level", "-----------", "",
-             "The boost level is the lowest bitline level at the write driver after the plate edge, with the "
-             "boost supply at the corner's own supply. Code 0 selects no plate and leaves the pre-boost level. "
-             "The level at the end of the pulse is the same node after the leakage of the 15 unselected cells "
-             "has drained onto the floating nvss until the far wordline falls. The written cell's own current "
-             "is left out of it, so it is the level that a cell sees once the write is done.", ""]
+             "The boost level is the lowest bitline level at the write driver while the far wordline is on, "
+             "with the boost supply at the corner's own supply. When the footers turn off, nvss floats on the "
+             "bank and the written column. The plates then step it down by their share of the total "
+             "capacitance, and every current into the bitline lifts it again, dV/dt = (I_cell + 15 I_leak) / "
+             "C_total. The footers' own turn-off steps nvss by a few mV before the plates move. I_cell is the far cell's own current from a block run of that cell, the current of a "
+             "cell that still holds its 1 until the model's flip time and that of a written cell after it. "
+             "The level at the driver sits I_cell R_driver above nvss. Code 0 keeps the footers on, so it "
+             "holds the pre-boost level until the cell flips, and ground after it.",
+             "",
+             "The far slice's level is the lowest bitline level at the driver between the far wordline's 50% "
+             "rise and fall, at the default code, with the far cell written to 0 from 1. The model bench takes "
+             "it in the same run as the transistor margin. The project allows 30 mV between the two.", ""]
+    rows = []
+    for result in good:
+        figures = result["record"]["figures"]
+        rows.append([result["corner"], str(result["record"]["code_default"]), f"{figures['boost_default_mv']:.1f}",
+                     f"{figures['transistor_level_mv']:.1f}", f"{figures['level_error_mv']:.1f}",
+                     f"model, and far slice with extracted bitcell and schematic periphery, {run[result['corner']]}"])
+    text += [table(["Corner", "Default code", "Model (mV)", "Transistors (mV)", "Error (mV)", "Source"], rows), ""]
+
+    # boost level at every code
+    text += ["The tables below give the lowest level at every code, and the level as the footers return at "
+             "the end of the boost window. A cell that is not written by then has lifted the floating bitline "
+             "with its whole fight, so that level can end well above ground at the weak codes.", ""]
     header = ["Corner", "Default code"] + [f"Code {code} (mV)" for code in CODES] + ["Source"]
-    for key, title in (("boost_peak", "Lowest level after the plate edge, model:"),
-                       ("boost_end", "Level at the end of the far wordline pulse, model:")):
+    for key, title in (("boost_peak", "Lowest level while the far wordline is on, model:"),
+                       ("boost_end", "Level as the footers return, model:")):
         rows = [[result["corner"], str(result["record"]["code_default"])]
                 + [f"{1000 * level:.0f}" for level in result["record"][key]] + [f"model, {run[result['corner']]}"]
                 for result in good]

@@ -62,7 +62,8 @@ def commits(peak, params, step=0.5e-12):
     law = params["step_law"]
     total = total_capacitance(params["c_bank"], params["c_column"])
     wire = COLUMN_CELLS * params["r_wire"]
-    available = params["t_off"] - params["t_plate"] - law["t_start"]
+    # The footers return before the wordline falls, and the cell sees the held level again.
+    available = min(params["t_return"], params["t_off"]) - params["t_plate"] - law["t_start"]
 
     peak = np.asarray(peak, dtype=float)
     first = table_current(peak, params["step_table"], "start")

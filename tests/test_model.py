@@ -7,7 +7,7 @@ import pytest
 from scipy.stats import norm
 
 from model import access, boost, mismatch, write
-from model.fit import fit_passage, one, passage_law, saddle_law
+from model.fit import cell_table, fit_passage, one, passage_law, saddle_law
 from model.spice import SimulationError, number, parse_blocks
 
 FEMTO = 1e-15
@@ -28,19 +28,83 @@ def test_boost_step_is_the_share_of_the_swing():
     assert boost.boost_step(1, 1.4, params) == pytest.approx(-0.1)
 
 
-def test_boost_level_decays_towards_ground():
-    print("decay of the boost by the unselected leakage")
-    params = {"c_bank": 100 * FEMTO, "c_column": 0.0, "c_plates": [0, 0, 100 * FEMTO],
-              "swing_gain": 1.0, "swing_offset": 0.0, "v_pre": 0.0, "t_off": 2e-9, "t_plate": 1e-9,
-              "leak_level": np.array([0.0, -1.0]), "leak_current": np.array([1e-6 / 15, 1e-6 / 15])}
-    peak, end = boost.boost_level(4, 0.5, params)
-    assert peak == pytest.approx(-0.5)
-    # 1 uA for 1 ns onto 100 fF lifts nvss by 10 mV
-    assert end == pytest.approx(-0.49, abs=1e-6)
+def level_params(held=0.0, written=0.0, leak=0.0, r_driver=0.0):
+    # 100 fF of nvss, all of it behind plate 2, so code 4 steps nvss by the whole 0.5 V swing
+    return {"c_bank": 100 * FEMTO, "c_column": 0.0, "c_plates": [0, 0, 100 * FEMTO],
+            "swing_gain": 1.0, "swing_offset": 0.0, "v_pre": 0.0, "r_wire": 0.0,
+            "r_driver": r_driver, "r_driver_boosted": r_driver, "boosted_nvss": -0.25, "r_footer": 100.0,
+            "t_on": 1e-9, "t_foot": 1.5e-9, "t_plate": 2e-9, "plate_edge": 0.08e-9, "t_return": 3e-9,
+            "t_off": 4e-9, "foot_step": 0.0, "flat_law": {"v_trip": -1.0, "t_start": 0.0, "k": 1e-10},
+            "leak_level": np.array([0.0, -1.0]), "leak_current": np.full(2, leak / 15),
+            "cell_level": np.array([-1.0, 1.0]), "cell_written": np.full(2, written),
+            "cell_held_level": np.array([-1.0, 1.0]), "cell_held": np.full(2, held)}
 
-    # code 0 keeps the pre-boost level
+
+def test_boost_level_without_current_is_the_charge_share():
+    print("boost level, no current onto nvss")
+    assert boost.boost_level(4, 0.5, level_params()) == pytest.approx((-0.5, -0.5), abs=1e-9)
+
+
+def test_leakage_lifts_the_level_from_the_footer_turn_off():
+    print("boost level, 1 uA of leakage onto 100 fF")
+    lowest, end = boost.boost_level(4, 0.5, level_params(leak=1e-6))
+    # 0.55 ns up to the end of the edge and 1.5 ns up to the footers' return, 10 mV/ns
+    assert lowest == pytest.approx(-0.5 + 0.0055, abs=1e-5)
+    assert end == pytest.approx(-0.5 + 0.015, abs=1e-5)
+
+
+def test_constant_fight_gives_a_linear_lift():
+    print("boost level, 10 uA of fight onto 100 fF through 1 kOhm")
+    lowest, end = boost.boost_level(4, 0.5, level_params(held=10e-6, r_driver=1000.0))
+    # 100 mV/ns from the footer turn-off, and 10 mV across the driver
+    assert lowest == pytest.approx(-0.5 + 0.055 + 0.01, abs=1e-4)
+    assert end == pytest.approx(-0.5 + 0.15 + 0.01, abs=1e-4)
+
+
+def test_lift_follows_the_written_cell_after_the_flip():
+    print("boost level, 10 uA until the flip at 2.5 ns, 2 uA after it")
+    params = level_params(held=10e-6, written=2e-6)
+    # a held-level flip 1.5 ns after the wordline, t = k / sqrt(v_trip - v_pre)
+    params["flat_law"] = {"v_trip": 0.01, "t_start": 0.0, "k": 1.5e-10}
+    _, end = boost.boost_level(4, 0.5, params)
+    assert end == pytest.approx(-0.5 + 0.1 + 0.01, abs=1e-4)
+
+    # written before the footers turn off, so only the written cell's current
+    params["flat_law"]["k"] = 0.3e-10
+    assert boost.boost_level(4, 0.5, params)[1] == pytest.approx(-0.5 + 0.03, abs=1e-4)
+
+
+def test_code_0_keeps_the_footer_level():
+    print("code 0, footers on for the whole pulse")
+    params = level_params(held=10e-6)
     params["v_pre"] = 0.02
     assert boost.boost_level(0, 0.5, params) == pytest.approx((0.02, 0.02))
+    params["flat_law"] = {"v_trip": 0.05, "t_start": 0.0, "k": 1e-11}
+    assert boost.boost_level(0, 0.5, params) == pytest.approx((0.0, 0.0))
+
+
+def test_missing_cell_table_fails():
+    print("boost level without the far cell's block")
+    params = level_params()
+    del params["cell_held"]
+    with pytest.raises(SimulationError):
+        boost.boost_level(4, 0.5, params)
+    with pytest.raises(SimulationError):
+        cell_table(parse_blocks("block trip 0.1 0.09\n"), 1.2)
+    with pytest.raises(SimulationError):
+        cell_table(parse_blocks("block cell 0.1 4e-5 -1e-6\n"), 1.2)
+
+
+def test_cell_table_keeps_held_rows_while_the_cell_holds():
+    print("far cell table, a flipped row dropped from the held current")
+    text = "".join(f"block cell {level} {5e-5 - level * 1e-4} {-level * 1e-4} {1.2 if level > -0.3 else 0.1}\n"
+                   for level in (0.1, 0.0, -0.1, -0.2, -0.3))
+    table = cell_table(parse_blocks(text), 1.2)
+    assert table["cell_level"] == pytest.approx([-0.3, -0.2, -0.1, 0.0, 0.1])
+    assert table["cell_held_level"] == pytest.approx([-0.2, -0.1, 0.0, 0.1])
+    assert table["cell_written"][0] == pytest.approx(3e-5)
+    with pytest.raises(SimulationError):
+        cell_table(parse_blocks(text.replace("1.2\n", "0.1\n", 2)), 1.2)
 
 
 def test_level_for_time_inverts_the_saddle_law():
@@ -126,7 +190,7 @@ def boosted_params(fight):
     law = {"v_trip": -0.02, "t_start": 0.0, "rate": 3e21, "v_held": 0.05}
     return {"step_law": law, "step_table": (levels, np.ones(9), np.ones(9), np.full(9, -fight)),
             "c_bank": 150 * FEMTO, "c_column": 20 * FEMTO, "r_wire": 0.0, "r_driver": 400.0,
-            "t_off": 4e-9, "t_plate": 3e-9, "leak_level": np.array([0.0, -1.0]), "leak_current": np.zeros(2)}
+            "t_off": 4e-9, "t_return": 4.5e-9, "t_plate": 3e-9, "leak_level": np.array([0.0, -1.0]), "leak_current": np.zeros(2)}
 
 
 def test_boosted_margin_without_lift_inverts_the_passage_law():
@@ -140,6 +204,15 @@ def test_boosted_margin_without_lift_inverts_the_passage_law():
 def test_fight_current_lifts_nvss_and_deepens_the_margin():
     print("boosted margin, 70 uA fight onto 170 fF")
     assert write.boosted_margin(boosted_params(70e-6)) < write.boosted_margin(boosted_params(0.0)) - 0.01
+
+
+def test_footer_return_ends_the_boosted_window():
+    print("boosted margin, footers back 0.5 ns after the plate edge")
+    params = boosted_params(0.0)
+    params["t_return"] = 3.5e-9
+    law = params["step_law"]
+    margin = write.boosted_margin(params)
+    assert passage_law(margin, law["v_trip"], 0.0, law["rate"], law["v_held"]) == pytest.approx(0.5e-9, rel=0.03)
 
 
 def test_butterfly_margin_takes_the_smaller_lobe():

@@ -23,7 +23,7 @@ vcode_s code_s 0 {{vdd}}
 xcode0_drv code0 code_s vdd 0 sg13g2_buf_2
 xcode1_drv code1 code_s vdd 0 sg13g2_buf_2
 xcode2_drv code2 code_s vdd 0 sg13g2_buf_2
-xdriver fire code0 code1 code2 foot plate0 plate1 plate2 vbst vdd 0 boost_driver
+xdriver fire pre_n code0 code1 code2 foot plate0 plate1 plate2 vbst vdd 0 boost_driver
 
 * 16 banks, each nvss with its column
 {banks}
@@ -37,8 +37,10 @@ foreach swing {swings}
   alter vbst dc = $swing
   tran 10p 5.2n
   let level = $swing / 2
+  let half = supply / 2
   meas tran t_plate when v(plate2)=$&level fall=1
-  meas tran t_foot when v(foot)=0.5 fall=1
+  meas tran t_foot when v(foot)=$&half fall=1
+  meas tran t_return when v(foot)=$&half rise=1
   meas tran top0 find v(plate0) at=1.5n
   meas tran top1 find v(plate1) at=1.5n
   meas tran top2 find v(plate2) at=1.5n
@@ -50,7 +52,10 @@ foreach swing {swings}
   meas tran t_start when v(plate2)=$&tenth fall=1
   meas tran t_end when v(plate2)=$&ninth fall=1
   let edge = t_end - t_start
-  echo block boost $swing $&t_plate $&edge $&top0 $&low0 $&top1 $&low1 $&top2 $&low2
+  * nvss after the footers' own turn-off step, before the plates move
+  let t_quiet = (t_foot + t_start) / 2
+  meas tran foot_step find v(nvss0) at=$&t_quiet
+  echo block boost $swing $&t_plate $&edge $&top0 $&low0 $&top1 $&low1 $&top2 $&low2 $&t_foot $&t_return $&foot_step
 end
 .endc
 .end

@@ -2,6 +2,7 @@ Far-slice extended write margin
 
 * The search below is the one of the ewm bench, nominal, with its bracket set per corner
 * by the model bench (knob_strong, knob_weak), because one bracket can't hold all five corners.
+* A last run at the default code gives the far slice's lowest level for the model's boost level.
 .include "{header}"
 .include "{netlist}"
 .param tck_ns=10
@@ -37,6 +38,7 @@ xslice bl blb d we pre_n wl_en nbl_en code0 code1 code2 vbst vfoot vdd 0 far_sli
 .csparam supply={{vdd}}
 .csparam knob_strong={knob_strong}
 .csparam knob_weak={knob_weak}
+.csparam code_default={code}
 .option reltol=1e-3
 .tran 10p 5.2n 0 40p
 
@@ -135,6 +137,27 @@ while done = 0
     let done = 1
   end
 end
+
+* bitline level at the default code with the full boost, as in the ewm bench
+let code_bit0 = code_default - 2 * floor(code_default / 2)
+let code_bit1 = floor(code_default / 2) - 2 * floor(code_default / 4)
+let code_bit2 = floor(code_default / 4)
+let code0_level = supply * code_bit0
+let code1_level = supply * code_bit1
+let code2_level = supply * code_bit2
+alter vbst dc = $&supply
+alter vfoot dc = 0
+alter vcode0_s dc = $&code0_level
+alter vcode1_s dc = $&code1_level
+alter vcode2_s dc = $&code2_level
+tran 10p 5.2n 0 40p
+meas tran t_on when v(xslice.wl15_15)=$&half rise=1
+meas tran t_off when v(xslice.wl15_15)=$&half fall=1
+meas tran default_level min v(bl) from=$&t_on to=$&t_off
+set default_text = "$&default_level"
+setplot const
+let far_level_mv = 1000 * $default_text
+print far_level_mv
 
 if bracketed * closed
   let far_margin_mv = 1000 * pass_level
