@@ -14,5 +14,5 @@ xc2c nvss plate2 cap_cmim w=1.97u l=1.97u
 xc2d nvss plate2 cap_cmim w=1.97u l=1.97u
 
 * ballast
-xcbal nvss vss cap_cmim w=3.6u l=20.0u $ about 110 fF, keeps code 7 above -350 mV fast at either temperature
+xcbal nvss vss cap_cmim w=3.6u l=26.5u $ about 145 fF, keeps code 7 within the 1.6 V device rating at 1.32 V, -40 C
 .ends boost_bank

@@ -8,8 +8,8 @@ import gdstk
 
 # Device sizes, um, as in the bitcell schematic
 PD_W, PD_L = 0.40, 0.13
-PG_W, PG_L = 0.15, 0.25
-PU_W, PU_L = 0.47, 0.13
+PG_W, PG_L = 0.15, 0.20
+PU_W, PU_L = 0.37, 0.13
 
 WORDS = 16
 BITS = 16

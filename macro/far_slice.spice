@@ -211,78 +211,78 @@ xblw top_bl bl vss bitline_run
 xblbw top_blb blb vss bitline_run
 
 * pass gates of the 15 unselected cells, their sources low as in cells holding 0
-xpg_bl  bl  vss vss vss sg13_lv_nmos w=2.25u l=0.25u as=1.099p ad=1.508p ps=12.15u pd=20.1u $ 15 pass gates of 0.15/0.25 with the cell's junctions
-xpg_blb blb vss vss vss sg13_lv_nmos w=2.25u l=0.25u as=1.099p ad=1.508p ps=12.15u pd=20.1u
+xpg_bl  bl  vss vss vss sg13_lv_nmos w=2.25u l=0.20u as=1.099p ad=1.508p ps=12.15u pd=20.1u $ 15 pass gates of 0.15/0.20 with the cell's junctions
+xpg_blb blb vss vss vss sg13_lv_nmos w=2.25u l=0.20u as=1.099p ad=1.508p ps=12.15u pd=20.1u
 .ends side_column
 
-* 16 bitline pitches, each with the wiring capacitance of one extracted tile (0.48 fF)
+* 16 bitline pitches, each with the wiring capacitance of one extracted tile (0.46 fF)
 .subckt bitline_run a b vss
 xw0 a n0 vss bitline_wire
-cw0 n0 vss 0.48f
+cw0 n0 vss 0.46f
 xw1 n0 n1 vss bitline_wire
-cw1 n1 vss 0.48f
+cw1 n1 vss 0.46f
 xw2 n1 n2 vss bitline_wire
-cw2 n2 vss 0.48f
+cw2 n2 vss 0.46f
 xw3 n2 n3 vss bitline_wire
-cw3 n3 vss 0.48f
+cw3 n3 vss 0.46f
 xw4 n3 n4 vss bitline_wire
-cw4 n4 vss 0.48f
+cw4 n4 vss 0.46f
 xw5 n4 n5 vss bitline_wire
-cw5 n5 vss 0.48f
+cw5 n5 vss 0.46f
 xw6 n5 n6 vss bitline_wire
-cw6 n6 vss 0.48f
+cw6 n6 vss 0.46f
 xw7 n6 n7 vss bitline_wire
-cw7 n7 vss 0.48f
+cw7 n7 vss 0.46f
 xw8 n7 n8 vss bitline_wire
-cw8 n8 vss 0.48f
+cw8 n8 vss 0.46f
 xw9 n8 n9 vss bitline_wire
-cw9 n9 vss 0.48f
+cw9 n9 vss 0.46f
 xw10 n9 n10 vss bitline_wire
-cw10 n10 vss 0.48f
+cw10 n10 vss 0.46f
 xw11 n10 n11 vss bitline_wire
-cw11 n11 vss 0.48f
+cw11 n11 vss 0.46f
 xw12 n11 n12 vss bitline_wire
-cw12 n12 vss 0.48f
+cw12 n12 vss 0.46f
 xw13 n12 n13 vss bitline_wire
-cw13 n13 vss 0.48f
+cw13 n13 vss 0.46f
 xw14 n13 n14 vss bitline_wire
-cw14 n14 vss 0.48f
+cw14 n14 vss 0.46f
 xw15 n14 b vss bitline_wire
-cw15 b vss 0.48f
+cw15 b vss 0.46f
 .ends bitline_run
 
-* 16 wordline pitches, each with the wiring capacitance of one extracted tile (1.27 fF)
+* 16 wordline pitches, each with the wiring capacitance of one extracted tile (1.23 fF)
 .subckt wordline_run a b vss
 xw0 a n0 vss wordline_wire
-cw0 n0 vss 1.27f
+cw0 n0 vss 1.23f
 xw1 n0 n1 vss wordline_wire
-cw1 n1 vss 1.27f
+cw1 n1 vss 1.23f
 xw2 n1 n2 vss wordline_wire
-cw2 n2 vss 1.27f
+cw2 n2 vss 1.23f
 xw3 n2 n3 vss wordline_wire
-cw3 n3 vss 1.27f
+cw3 n3 vss 1.23f
 xw4 n3 n4 vss wordline_wire
-cw4 n4 vss 1.27f
+cw4 n4 vss 1.23f
 xw5 n4 n5 vss wordline_wire
-cw5 n5 vss 1.27f
+cw5 n5 vss 1.23f
 xw6 n5 n6 vss wordline_wire
-cw6 n6 vss 1.27f
+cw6 n6 vss 1.23f
 xw7 n6 n7 vss wordline_wire
-cw7 n7 vss 1.27f
+cw7 n7 vss 1.23f
 xw8 n7 n8 vss wordline_wire
-cw8 n8 vss 1.27f
+cw8 n8 vss 1.23f
 xw9 n8 n9 vss wordline_wire
-cw9 n9 vss 1.27f
+cw9 n9 vss 1.23f
 xw10 n9 n10 vss wordline_wire
-cw10 n10 vss 1.27f
+cw10 n10 vss 1.23f
 xw11 n10 n11 vss wordline_wire
-cw11 n11 vss 1.27f
+cw11 n11 vss 1.23f
 xw12 n11 n12 vss wordline_wire
-cw12 n12 vss 1.27f
+cw12 n12 vss 1.23f
 xw13 n12 n13 vss wordline_wire
-cw13 n13 vss 1.27f
+cw13 n13 vss 1.23f
 xw14 n13 n14 vss wordline_wire
-cw14 n14 vss 1.27f
+cw14 n14 vss 1.23f
 xw15 n14 b vss wordline_wire
-cw15 b vss 1.27f
+cw15 b vss 1.23f
 .ends wordline_run

@@ -10,7 +10,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # gate widths of the leaf-cell inputs that the read slice lumps, in um
 # Keep them in step with cells/, since the slice stands them in for cells it leaves out.
-PASS_GATE = (0.15, 0.25)
+PASS_GATE = (0.15, 0.20)
 DATA_GATE = {"pmos": 0.6, "nmos": 0.45}
 WRITE_ENABLE_GATE = {"pmos": 0.6, "nmos": 0.6}
 SENSE_GATE = {"pmos": 1.4, "nmos": 1.0}
