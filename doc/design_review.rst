@@ -294,17 +294,158 @@ built. The screen timing stayed within the plan, and the write-headroom finding 
        the ladder's width, so that a tester sets the pulse to a few picoseconds.
      - screen bench at ss_cold
    * - S3
-     - At ff_hot the far cell is the hardest to write of every corner, not the easiest:
-       its nominal extended write margin is -82 mV (far-slice search of the model bench),
-       and the default code reaches only about -170 mV there, because the hot pass-gate
-       and junction leakage lifts nvss during the pulse. Over 30 samples the headroom is
-       70.1 mV mean with 42.6 mV sigma, -57.7 mV at mean - 3 sigma, and one sample
-       (-2.3 mV) is not written within the pulse at the default code. The specification's
-       headroom row is held at the slow corner alone, so no locked row catches it.
+     - At ff_hot the far cell was the hardest to write of every locked corner, not the
+       easiest: its nominal extended write margin was -82 mV, and the default code
+       reached only about -170 mV there. Over 30 samples the headroom was 70.1 mV mean
+       with 42.6 mV sigma, -57.7 mV at mean - 3 sigma. The sample with the lowest
+       headroom (-2.3 mV) lies inside the search's 5 mV closure, and its low node,
+       probed, falls to -19 mV, so it is written. The level was lifted by the far cell's
+       own fight current, not by leakage (see H3).
      - high
-     - Open. The cell was balanced at sf_cold, and the balance has to move to ff_hot,
-       for example with a weaker pull-up, since the read SNM (202 mV at mean - 3 sigma
-       against 100 mV) has room. Code 7 alone gives about 38 mV more. Listed in
-       signoff/pending.
-     - ewm bench at ff_hot, 30 samples, with the bracket widened to -0.9 and 0.1
-       (record run, benches/records.toml)
+     - Closed by the cell rebalanced over the PVT grid (H1, H2).
+     - ewm at ff_hot in the crossings, and the rows at the grid's worst write point
+
+Review after corners, layout, model and logic
+---------------------------------------------
+
+The released design was read at review, run at PVT points outside the five locked
+corners, compared with a 60-sample Monte Carlo whose samples 31 to 60 the design never
+saw, and started from a fresh clone as a new user would. The changed plan was then
+worked through by a reviewer who saw only the specification and the plan (K1 to K5).
+Figures in the failing cases are those of the review, on the previous cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - H1
+     - The far cell was not written at the default code inside the specified ranges. At
+       sf, 1.32 V, 125 C with no mismatch the margin was -227 mV against a code-6 level
+       of -191 mV, and the low node never fell below 0.96 V. At ss, 1.32 V, 125 C the
+       headroom was -47.0 mV at mean - 3 sigma. No locked corner ran high supply and hot
+       with a slow or typical NMOS.
+     - high
+     - The crossings run the whole PVT grid, and the cell is rebalanced over it (see the
+       sizing notes). The worst write point (sf, 1.32 V, 125 C) and the deepest boost
+       point (ff, 1.32 V, -40 C) get rows of the project's own configuration, and 30-sample
+       records.
+     - ``make crossings`` (doc/crossings.rst), rows headroom_worst_point,
+       write_far_worst_point, device_voltage and nbl_floor_cold, ``make records``
+   * - H2
+     - The cell's write was set by its pull-up (0.47/0.13 um against a 0.15/0.25 um pass
+       gate), so its nominal margin spread over 390 mV of PVT, because the balance had
+       been set at sf_cold alone.
+     - high
+     - Pull-up 0.37/0.13 um, pass gate 0.15/0.20 um, chosen from a trade table over the
+       grid with each candidate's ballast re-centred. Headroom at sf, 1.32 V, 125 C is
+       184.7 mV at mean - 3 sigma of 30 samples, and read SNM at fs, 1.08 V, 125 C
+       175.6 mV (finalist runs of the sizing notes).
+     - trade table in the sizing notes, rsnm and nbl_headroom rows, headroom record
+   * - H3
+     - The shallow boost at high supply and hot was the far cell's own fight current (63
+       to 84 uA at ff_hot) and not leakage. The model left that current out, so its level
+       was 62 to 67 mV too deep at 1.32 V, 125 C and its failure probability two to three
+       decades optimistic.
+     - medium
+     - The model's level follows the held cell's current until its flip and the written
+       cell's after it, from a block run of two far cells. The model bench prints its
+       level error against the far slice at the default code.
+     - row model_level at every corner
+   * - H4
+     - The footer turned off on fire at every code, so the written bitline floated for
+       about 2.4 ns of the pulse, and a fighting cell charged it to +0.28 V (code 6) and
+       +0.40 V (code 0) at sf, 1.32 V, 125 C.
+     - medium
+     - Code 0 keeps the footers on. At the other codes the footers return when nbl_en
+       falls at 3.7 ns, before the wordline falls at 4.2 ns, and the plates are held
+       down until precharge so that their release does not bump the bitline.
+     - nbl bench with ``hold_far=1`` at codes 0, 1 and 7 at the worst write point
+       (crossings), row written_bitline_end
+   * - H5
+     - The kit's low-voltage model cards rate VGS, VGD, VGB, VDS, VDB and VSB at 1.6 V,
+       but code 7 gave 1.64 V at ff, 1.32 V, -40 C, and the off driver NMOS on the other
+       bitline saw 1.635 V.
+     - medium
+     - The ballast grows to 3.6 x 26.5 um, and the nbl bench prints the largest terminal
+       voltage of the write driver, precharge, footer and pass gates.
+     - row device_voltage at ff, 1.32 V, -40 and 125 C, and the crossings
+   * - H6
+     - A new user's first command failed, because only ``make check`` built the layout,
+       and ``make pattern`` then ran 100 and 150 MHz for 38 minutes without a word.
+     - medium
+     - Every target that simulates builds the layout first, ``make pattern`` runs the
+       100 MHz run alone, and the pattern run prints its cycles as it goes. The README
+       opens with the IP and its two commands.
+     - a fresh clone with an empty HOME running the README's two commands
+   * - H7
+     - The documents disagreed with each other and with the runs (transistor counts,
+       the chosen cell's figures, the tile size, cycle counts, time-outs, stress times,
+       leakage), several figures named no run, and the datasheet called one ff_hot
+       sample unwritten.
+     - low
+     - Each figure stands once and names its run, and the unwritten-sample sentence is
+       removed (see S3).
+     - reading the documents against the CI run in the README
+   * - H8
+     - The margin search and the worst-case picks written inside decks had no
+       known-answer test, and gaiter/screen.py had none for a missing or garbled input.
+     - medium
+     - tests/test_ewm_search.py runs the ewm search on a stand-in with known
+       thresholds, tests/test_nbl_bench.py the nbl picks with unequal values in both
+       orders, and tests/test_screen.py garbled and missing inputs.
+     - unit tests in CI
+   * - H9
+     - A 2-core clean-clone CI took 101.3 minutes (197.5 CPU minutes), leaving no room for
+       the drawn periphery.
+     - high
+     - The new rows name their one corner, new grid points are nominal rows with 30-sample
+       records outside CI, and the solver settings were tried again (relative tolerance
+       3e-3 stopped the pattern run, so 2e-3 stays). The time is given in the README.
+     - the 2-core clean-clone CI time in the README
+   * - H10
+     - The function rows could not see an address-decoder fault: a copy whose upper
+       predecoder ignores addr3 printed 0 errors at 100 and 150 MHz, since aliased words
+       held the same checkerboard.
+     - high
+     - The pattern runs in march order, and a unit test of the stimulus shows that every
+       single-bit alias (a bit ignored, stuck at 0 or stuck at 1) gives a wrong read.
+     - tests/test_stimulus.py, pattern bench at every corner
+   * - K1
+     - With the footer returning only when nbl_en fell at 4.7 ns, the written bitline
+       still floated to the end of the pulse, and at ff_hot code 1's step was smaller
+       than a fighting cell's lift, so code 1 was no stronger than code 0.
+     - high
+     - The window ends at 3.7 ns, and the crossings check that the level deepens with
+       every code at every grid point.
+     - nbl at every code at every grid point in the crossings
+   * - K2
+     - The 1.6 V limit takes about 30 mV off the hot levels, so a trade table on the old
+       bank overstated the headroom by 15 to 30 mV.
+     - high
+     - Every candidate's ballast was re-centred for the 1.6 V limit before it was ranked.
+     - trade table in the sizing notes, row device_voltage
+   * - K3
+     - A cell strong enough for the hot points writes quickly at ss_cold, where one code
+       moves the flip by only a few picoseconds, so the screen's answer follows small
+       changes in wordline timing.
+     - medium
+     - The screen pulse is 0.23 ns, which puts the weakest passing code at 3 with a mean
+       flip step of 30.5 ps a code (85 ps at the answer). The whole ladder still lies
+       within 20 ps of pulse, and the datasheet gives that tolerance.
+     - screen_ladder record bench, screen bench at ss_cold
+   * - K4
+     - The boost bank does not fit the 2.92 um column pitch under the MIM rules.
+     - medium
+     - Open. The periphery, the bank included, is still simulated from its schematic
+       with estimated wire loads, and is drawn next.
+     - none yet
+   * - K5
+     - A 2-core CI would end at or over its limit once the periphery is drawn.
+     - medium
+     - As H9. The measured time is in the README.
+     - the 2-core clean-clone CI time in the README

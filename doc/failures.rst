@@ -265,3 +265,50 @@ was then run alone over the whole pattern. trtol 20 with the default tolerance s
 tt again, and the relative tolerance of 2e-3 alone passed at every corner with 0 errors,
 so the bench keeps that. A 6-cycle run does not show the hazard, so a solver setting is
 only taken after whole runs at every corner.
+
+Cell balanced at one corner
+---------------------------
+
+The previous cell (pull-up 0.47/0.13 um, pass gate 0.15/0.25 um) was balanced so that a
+weak sample needed the boost at sf_cold, on the expectation that slow and cold is the
+hardest write. Its write was set by the pull-up, so it moved with the PMOS corner and
+the supply. At sf, 1.32 V, 125 C the far cell was not written even at code 7, and at
+ff_hot the headroom was -57.7 mV at mean - 3 sigma, while every locked row passed. The
+cell is now chosen over the whole PVT grid (pull-up 0.37 um, pass gate 0.20 um), with
+the crossings and two rows of the project's own at the grid's worst points.
+
+Code 4 boosted later than code 3
+--------------------------------
+
+With one plate driver for each plate, sized to its plate, plate2 (four units) fell
+about 0.11 ns after plate0 and plate1 at ss_cold. Even the scaled driver was slower,
+because the wide devices are slower for their width. The far cell then flipped sooner
+at code 3 than at code 4 in the screen ladder, so a sequencer would have seen a code
+ladder that is not monotonic. Every bank unit now has its own unit plate driver, and
+the three plates fall within a picosecond of each other.
+
+Plate release at the end of the pulse
+-------------------------------------
+
+When the footers were first made to return inside the pulse, the plates rose with
+them. Their charge passed through the footers and left the written bitline 15 to 24 mV
+above ground when the far wordline fell, at ff, 1.32 V, with the cell already written.
+The plates are now held down by a latch until precharge, and the bitline ends the pulse
+at about -2.5 mV.
+
+Margin search stopped at 1.32 V and -40 C
+-----------------------------------------
+
+Some ewm searches at 1.32 V and -40 C stopped with "timestep too small" near 0.5 ns in
+the kit buffer that drives pre_n. The same transient passed when it was run alone, so
+the failure depended on the transients before it in the search. A 1 Tohm shunt on every
+node did not clear it in every case. Trapezoidal integration and a 20 ps largest step
+both ran the failing searches through, and the bench now uses the trapezoidal rule,
+which kept the run time and moved the margin by 0.2 to 10 mV.
+
+Relative tolerance of 3e-3 in the pattern run
+---------------------------------------------
+
+A relative tolerance of 3e-3 had cut a 6-cycle profile run by 18%. On the whole 65-cycle
+run at tt it stopped at 31.6 ns with "timestep too small" in the kit buffer that drives
+pre_n, twice. The pattern run keeps 2e-3.

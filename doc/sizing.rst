@@ -124,14 +124,14 @@ only useful knob for the NMOS pass gate and pull-down.
 
 The bitcell is sized by simulation rather than from these tables, because its write
 margin comes from a fight between the pull-up and the pass gate under the real pulse
-and boost (see the next section). The tables still explain two of its choices. A
-longer NMOS is hardly a weaker one, so the 0.15/0.25 um pass gate gives up little
-drive while it raises the read margin. The PMOS carries about half the NMOS current
-per um, so a 0.47 um pull-up is needed before a weak sample stops writing without the
-boost.
+and boost (see the next section). The tables still explain why the pass-gate length
+looks weak in the tables: a longer NMOS is hardly a weaker one at ss_cold. In the cell's
+fight at high supply and hot it is not weak, and the grid runs below show that
+shortening the pass gate from 0.25 to 0.20 um raises the far cell's margin at sf,
+1.32 V, 125 C by more than 130 mV.
 
-The wordline carries 32 pass gates (0.15/0.25 um each, about 10 fF) and 16 tiles whose
-extracted wordline wiring is 1.27 fF each (about 20 fF). The 1.5/3.0 um output
+The wordline carries 32 pass gates (0.15/0.20 um each, about 9 fF) and 16 tiles whose
+extracted wordline wiring is 1.23 fF each (about 20 fF). The 1.5/3.0 um output
 inverter of the wordline driver lies between the 1.2 and 2.4 um rows of delay_ss_cold
 and drives these 30 fF in about 100 ps. Each NAND3 pull-up sees about 8 fF of inverter
 gate, close to the 0.3/0.6 um row into 10 fF. The three stacked 1.2 um NMOS act as one
@@ -141,17 +141,156 @@ Each 1.0 um precharge PMOS gives about 105 uA at ss_cold and returns a 20 fF bit
 from ground in about 0.2 ns, well inside the 2.87 ns precharge of a 150 MHz cycle. The
 0.5 um equaliser only removes the last tens of millivolts between the two sides.
 
-Balancing the bitcell against the boost
+Balancing the bitcell over the PVT grid
 ---------------------------------------
 
-The negative bitline is there to carry the write of a cell sized for read stability.
-The cell is therefore sized so that its extended write margin at sf_cold lies between
--100 and 0 mV at mean - 3 sigma (a weak sample needs the boost), while the NBL headroom
-stays at least 110 mV and the read SNM at 1.08 V at least 150 mV, both at mean - 3 sigma.
-The pull-down stays 0.40/0.13 um and the pass gate is 0.15/0.25 um, since a longer pass
-gate raises the read SNM and hardly moves the write margin. The pull-up then sets the
-margin, and the bank and ballast set how deep the default code goes and how fast a
-fighting cell lifts it.
+The negative bitline is there to carry the write of a cell sized for read stability, and
+the cell must write with headroom at every point of the specified ranges, not only at the
+locked corners. The grid is every process corner at 1.08 and 1.32 V and at -40 and
+125 C, with tt at 1.2 V and 27 C. A pull-up much stronger than the pass gate makes the
+write depend on the PMOS corner and the supply. The cell of the previous release
+(pass gate 0.15/0.25 um, pull-up 0.47/0.13 um) was balanced at sf_cold alone, and at
+sf, 1.32 V, 125 C its far cell is not written even at code 7. A weaker pull-up or a
+shorter pass gate moves the write margin up at the hot, high-supply points, and costs
+read SNM.
+
+The candidates below keep the 0.40/0.13 um pull-down. The tile's contact row sets the
+narrowest pull-up that it can draw at 0.37 um, so pull-ups from 0.37 to 0.47 um and pass
+gates from 0.13 to 0.25 um were tried. Before a candidate was ranked, its ballast was
+re-centred so that code 7 at ff, 1.32 V leaves every device within the 1.6 V rating
+(about 1588 mV at -40 C with the smallest capacitor), which made it 24.8 to 25.5 um long
+against 20 um before. Each candidate was then run over the whole grid, nominal, with the
+ewm bench (wide bracket, default code 6) and at the 1.08 V points with the snm bench, on
+its own drawn and extracted tile. The passive corners follow the locked corners: the
+cold points take the smallest capacitor and the hot points the largest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pull-up, pass-gate length (um)
+     - Tile (um)
+     - Smallest headroom, nominal (mV)
+     - Read SNM at 1.08 V, nominal (mV)
+     - Notes
+   * - 0.47, 0.25 (previous release)
+     - 2.92 x 2.96
+     - not written at sf, 1.32 V, 125 C; 59 at ff, 1.32 V, 125 C
+     - 234.2 at fs, 1.08 V, 125 C
+     - far cell written only above code 7 at sf, 1.32 V, 125 C
+   * - 0.40, 0.25
+     - 2.92 x 2.89
+     - 45 at sf, 1.32 V, 125 C
+     - 228.5 at fs, 1.08 V, 125 C
+     -
+   * - 0.47, 0.20
+     - 2.82 x 2.96
+     - 65 at sf, 1.32 V, 125 C
+     - 220.2 at fs, 1.08 V, 125 C
+     - two cold points stopped with "timestep too small" (gear)
+   * - 0.40, 0.20
+     - 2.82 x 2.89
+     - 192 at sf, 1.32 V, 125 C
+     - 214.4 at fs, 1.08 V, 125 C
+     - finalist
+   * - 0.43, 0.18
+     - 2.78 x 2.92
+     - 242 at sf, 1.32 V, 125 C
+     - 211.4 at fs, 1.08 V, 125 C
+     -
+   * - 0.37, 0.20
+     - 2.82 x 2.86
+     - 302 at sf, 1.08 V, 125 C (303 at sf, 1.32 V, 125 C)
+     - 211.7 at fs, 1.08 V, 125 C
+     - finalist, chosen
+   * - 0.40, 0.18
+     - 2.78 x 2.89
+     - 303 at sf, 1.08 V, 125 C
+     - 208.8 at fs, 1.08 V, 125 C
+     -
+   * - 0.47, 0.16
+     - 2.74 x 2.96
+     - 275 at sf, 1.08 V, 125 C
+     - 209.2 at fs, 1.08 V, 125 C
+     -
+   * - 0.47, 0.13
+     - 2.68 x 2.96
+     - 312 at sf, 1.08 V, 125 C
+     - 201.3 at fs, 1.08 V, 125 C
+     - writes without the boost at every point
+
+The first six rows of the run order (0.47/0.25, 0.47/0.13, 0.47/0.16, 0.47/0.20,
+0.40/0.25 and 0.43/0.18) were run before each plate got its own unit drivers, with the
+code-4 boost about 0.1 ns later than today. The three rows 0.40/0.20, 0.37/0.20 and
+0.40/0.18 were run on the final boost driver. A cell that still fights when the boost
+fires lifts the floating nvss, so the headroom falls faster than the margin: at sf,
+1.32 V, 125 C the 0.40/0.20 cell has a margin of +23 mV and a level of -169 mV, and the
+0.37/0.20 cell +67 mV and -236 mV.
+
+The two finalists were run with 30 mismatch samples at their worst write points and at
+fs, 1.08 V, 125 C (mean - 3 sigma, ``signoff sim`` on the grid configuration, ewm and snm
+benches):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pull-up, pass gate (um)
+     - Headroom at sf, 1.32 V, 125 C (mV)
+     - Headroom at sf, 1.08 V, 125 C (mV)
+     - Read SNM at fs, 1.08 V, 125 C (mV)
+   * - 0.40, 0.20
+     - 17.7 (sigma 62.5)
+     - not run
+     - 178.4 (sigma 9.4)
+   * - 0.37, 0.20
+     - 184.7 (sigma 36.5)
+     - 235.6 (sigma 21.7)
+     - 175.6 (sigma 9.4)
+
+Thirty samples can't tell the two finalists apart on read SNM (the standard error of
+mean - 3 sigma is about 5 mV), but the 0.40 um pull-up fails the 110 mV headroom
+target, because its weak samples are still fighting when the boost fires. The chosen
+cell is 0.37/0.13 um pull-up, 0.15/0.20 um pass gate and 0.40/0.13 um pull-down. Its
+ballast is 3.6 x 26.5 um, one micrometre longer than the re-centred figure, which leaves
+the largest device voltage at 1586 mV at ff, 1.32 V, -40 C with the largest capacitor.
+Its figures on the sign-off configuration are given in the datasheet.
+
+The margin screen needs the far cell's flip at ss_cold to move with the code. The chosen
+cell writes without the boost at ss_cold, so the screen pulse must be short. The record
+bench screen_ladder (``signoff sim benches/records.toml screen_ladder --corner ss_cold``)
+times the far cell's flip at every code at the screen timing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wordline pulse (ns)
+     - Weakest passing code
+     - Flip at codes 7 to 3 (ps after the far wordline)
+     - Mean step a code (ps)
+   * - 0.22
+     - none passes
+     -
+     -
+   * - 0.23
+     - 3
+     - 158, 170, 181, 195, 280
+     - 30.5
+   * - 0.24
+     - 0
+     - 147, 152, 164, 175, 187 (201, 261, 454 at codes 2 to 0)
+     - 43.8
+
+At 0.23 ns the flip moves by 11 to 14 ps a code between codes 7 and 4 and by 85 ps
+between codes 4 and 3, so the answer itself is well resolved, but the whole ladder
+lies within 20 ps of pulse width. The tester must hold the pulse to a few picoseconds,
+which is written in the datasheet.
+
+Earlier candidates, balanced at sf_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The previous release sized the cell so that its extended write margin at sf_cold lay
+between -100 and 0 mV at mean - 3 sigma, with a 0.15/0.25 um pass gate, and placed the
+pull-up with the runs below. They are kept for reference. Their figures come from the
+benches and boost driver of that release, at the locked corners only.
 
 Nominal runs first placed the pull-up. Each row below is one ``signoff sim`` run at
 1.08 V (ewm at sf_cold, snm at fs_hot, nbl at ff_hot) on the schematic with estimated
@@ -268,10 +407,9 @@ the corner named.
 Attempts 3 and 4 were stopped early once the trend was clear, and their figures are
 over the samples named. The read SNM of attempts 5 and 6 is the same run, since the
 cell did not change between them (snm bench, 30 samples, 202.3 mV at fs_hot and
-209.8 mV at ff_hot). The chosen cell (attempt 6) has a margin of +58.7 mV mean and
-26.0 mV sigma at sf_cold, so about one sample in eight needs the boost to write, and
-its weakest sample writes at +0.2 mV and keeps 128 mV of headroom. The figures of the
-chosen cell at every corner are those of the sign-off run in the README.
+209.8 mV at ff_hot). The cell of that release (attempt 6) had a margin of +58.7 mV mean and
+26.0 mV sigma at sf_cold, so about one sample in eight needed the boost to write, and
+its weakest sample wrote at +0.2 mV and kept 128 mV of headroom at sf_cold.
 
 Read noise margin of the bitcell
 --------------------------------
@@ -288,29 +426,9 @@ is the side of that lobe's largest square. The bench prints the smaller lobe as
 fails or does not reach past both stable points, or a read margin that is not below
 the hold margin taken in the same run, prints no figure.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner, 1.08 V
-     - Samples
-     - Mean (mV)
-     - Sigma (mV)
-     - Mean - 3 sigma (mV)
-   * - ff_hot
-     - 30
-     - 232.2
-     - 7.5
-     - 209.8
-   * - fs_hot
-     - 30
-     - 225.8
-     - 7.8
-     - 202.3
-
-These are the figures of the chosen cell on its extracted tile, from the snm runs of the
-clean-clone CI sign-off (``signoff run signoff/gaiter_bitline.toml``). The
-specification's row holds mean - 3 sigma of 30 samples at ff_hot and fs_hot to at
-least 100 mV.
+The chosen cell's read SNM at ff_hot and fs_hot, 30 samples each, is given in the
+datasheet with the sign-off run that made it. The specification's row holds mean - 3
+sigma of 30 samples at ff_hot and fs_hot to at least 100 mV.
 
 tests/test_snm_bench.py runs the bench on an ideal cell (tests/cases/snm_ideal_bitcell.spice)
 with step inverters, whose lobes are known in closed form. It checks a symmetric cell,
