@@ -45,8 +45,8 @@ xslice bl blb d we pre_n wl_en nbl_en code0 code1 code2 vbst vfoot vdd 0 far_sli
 .ic v(xslice.xcell14_15.q)={vdd} v(xslice.xcell14_15.qb)=0
 .ic v(xslice.xcell15_15.q)={vdd} v(xslice.xcell15_15.qb)=0
 
-.param bracket_strong=-0.35
-.param bracket_weak=0.6
+.param bracket_strong=0
+.param bracket_weak=1
 .param search_tries=11
 .csparam supply={vdd}
 .csparam code_default={code_default}
@@ -69,9 +69,9 @@ xslice bl blb d we pre_n wl_en nbl_en code0 code1 code2 vbst vfoot vdd 0 far_sli
 save v(bl) v(xslice.wl15_15) v(xslice.xcell15_15.q)
 
 * One knob runs from -1 (vbst at 1.45 V, code 7) through 0 (no boost) to +1 (vfoot at 0.4 V).
-* The default bracket spans the mean margins of sf_cold (+59 mV) and ss_cold (+123 mV), each
-* with about 100 mV to spare, because the deck can't tell the two corners apart (both 1.08 V,
-* -40 C). A record run at another corner sets bracket_strong and bracket_weak.
+* The default bracket, from no boost to the full footer lift, spans the margins of ss_cold
+* and sf_cold (+150 to +200 mV nominal, about 22 mV sigma), because the deck can't tell the
+* two corners apart (both 1.08 V, -40 C). A run elsewhere sets bracket_strong and bracket_weak.
 * The ends are simulated only when every midpoint fell on one side, which proves the bracket.
 let vbst_top = 1.45
 let vfoot_top = 0.4
@@ -80,6 +80,7 @@ let knob_weak = bracket_weak
 let halvings = 7
 let tries = search_tries
 let resolution = 0.005
+let knob_step = 1 / 256
 let half = supply / 2
 let tenth = supply / 10
 
@@ -108,14 +109,23 @@ while done = 0
   end
 
   * apply it to the bank pins
+  * Levels above ground run at code 0, so the footers hold nvss at vfoot for the whole
+  * pulse. At code 7 they let go at fire, and a fighting cell lifted the floating nvss up
+  * to 0.1 V above the level that the search records.
   if knob lt 0
     let vbst_level = -knob * vbst_top
     alter vbst dc = $&vbst_level
     alter vfoot dc = 0
+    alter vcode0_s dc = $&supply
+    alter vcode1_s dc = $&supply
+    alter vcode2_s dc = $&supply
   else
     let vfoot_level = knob * vfoot_top
     alter vbst dc = 0
     alter vfoot dc = $&vfoot_level
+    alter vcode0_s dc = 0
+    alter vcode1_s dc = 0
+    alter vcode2_s dc = 0
   end
 
   * simulate and judge the far cell
@@ -158,7 +168,13 @@ while done = 0
     let seen_fail = 1
   end
   if seen_pass * seen_fail
+    * A written cell pulls the bitline down, so the two sides' levels can stay a few
+    * millivolts apart however close the settings. A knob step of 1/256 (1.6 mV of vfoot)
+    * also closes the search.
     if fail_level - pass_level le resolution
+      let closed = 1
+    end
+    if abs(knob_fail - knob_pass) le knob_step
       let closed = 1
     end
   end

@@ -449,3 +449,56 @@ Figures in the failing cases are those of the review, on the previous cell.
      - medium
      - As H9. The measured time is in the README.
      - the 2-core clean-clone CI time in the README
+
+Review of the rebalanced cell and the boost window
+--------------------------------------------------
+
+The changed plan (the rebalanced cell, code 0 as a plain driver, the footers' return at
+3.7 ns, the plates held down until precharge, unit plate drivers, the larger ballast and
+the 0.23 ns screen pulse) was worked through by a reviewer who saw only the specification
+and the changed plan, by hand and with short copies of the nbl deck. The cases that held
+were the 1.6 V rating at ss, sf and ff, 1.32 V, -40 C (at most 1586 mV), back-to-back
+writes at 150 MHz, reads at the screen timing, code 0, the keep latch at start-up and
+between cycles, the boost window at ss_cold and the boost power.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - B1
+     - The screen resolves codes by pulse width alone. At ss_cold no code writes the far
+       cell at a 0.22 ns pulse and every code does at 0.24 ns, because the cell writes
+       without the boost there (margin about +190 mV nominal). Seven codes fit in 20 ps of
+       pulse, and the macro and the far slice differ by one code at 0.23 ns.
+     - high
+     - Open. A level-driven screen needs a test pin on vfoot, or a cell with less margin
+       at ss_cold, which the hot points can't afford. Listed in signoff/pending.
+     - screen bench at ss_cold (sequencer 4, transistors 3), screen_ladder record bench
+   * - B2
+     - The margin search set levels above ground with vfoot at code 7, so the footers let
+       go at fire and a fighting cell lifted the floating nvss up to 0.1 V above the
+       recorded level, which made the margin read low.
+     - medium
+     - Levels above ground now run at code 0, with the footers on for the whole pulse.
+       The search also closes on a knob step of 1/256, since a written cell pulls the
+       bitline a few millivolts below the level of an unwritten one.
+     - ewm bench at ss_cold and sf_cold, tests/test_ewm_search.py
+   * - B3
+     - With 185 mV of headroom at mean - 3 sigma at the worst write point, code 5 would
+       hold about 150 mV by the step of one code (about 35 mV), so the default code is
+       stronger than the weakest one that holds 110 mV.
+     - low
+     - Not changed. Code 5 was not run with mismatch samples, and code 6 keeps the margin
+       against the 30-sample standard error and the model's low sigma at hot.
+     - headroom record at sf, 1.32 V, 125 C
+   * - B4
+     - The tile shrank to 2.82 x 2.86 um, so a periphery drawn at 2.92 and 2.96 um would
+       not abut, and 16 ballasts of 3.6 x 26.5 um take about 1,500 um2 of MIM.
+     - low
+     - The layout notes give the new pitches. The periphery is drawn at them next.
+     - none yet

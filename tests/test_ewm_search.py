@@ -21,9 +21,17 @@ def control_block(deck):
     return found[0]
 
 
-def deck_parameters(deck):
-    """The deck's own .param and .csparam lines, which the control block reads."""
-    return [line for line in deck.read_text().splitlines() if re.match(r"\.(cs)?param\s", line, re.IGNORECASE)]
+def deck_parameters(deck, **values):
+    """The deck's own .param and .csparam lines, which the control block reads, with some values set as a row's at would."""
+    lines = []
+    for line in deck.read_text().splitlines():
+        if not re.match(r"\.(cs)?param\s", line, re.IGNORECASE):
+            continue
+        name = re.match(r"\.param\s+(\w+)\s*=", line, re.IGNORECASE)
+        if name and name.group(1) in values:
+            line = f".param {name.group(1)}={values[name.group(1)]}"
+        lines.append(line)
+    return lines
 
 
 def deck_value(name):
@@ -39,11 +47,17 @@ def stand_in_level(knob):
     return knob * vfoot_top if knob > 0 else -0.3 * (-knob * vbst_top)
 
 
+WIDE = {"bracket_strong": -1, "bracket_weak": 1}
+
+
 def thresholds():
-    """One threshold below ground and one above, inside the deck's bracket: 37% of the way to each end."""
+    """Thresholds 37% of the way to an end: above ground in the deck's own bracket, and on both sides of ground
+    in the wide bracket that runs away from the cold corners pass."""
     strong, weak = stand_in_level(deck_value("bracket_strong")), stand_in_level(deck_value("bracket_weak"))
-    assert strong < 0 < weak, "the deck's bracket no longer spans both signs of the knob"
-    return [round(0.37 * strong, 4), round(0.37 * weak, 4)]
+    assert strong < weak and weak > 0, "the deck's bracket has no written side above ground"
+    wide_strong, wide_weak = stand_in_level(WIDE["bracket_strong"]), stand_in_level(WIDE["bracket_weak"])
+    return [(round(strong + 0.37 * (weak - strong), 4), {}), (round(0.37 * wide_strong, 4), WIDE),
+            (round(0.37 * wide_weak, 4), WIDE)]
 
 
 def run_ngspice(folder, text):
@@ -57,10 +71,11 @@ def run_ngspice(folder, text):
     return done.stdout + done.stderr
 
 
-def search(folder, threshold):
+def search(folder, threshold, bracket=None):
     """The ewm search on the stand-in whose far cell is written below threshold volts."""
     control = control_block(DECK).replace(".control", ".control\nset num_threads=1", 1)
-    text = "\n".join([STAND_IN.read_text(), f".param threshold={threshold}", *deck_parameters(DECK), control, ".end", ""])
+    text = "\n".join([STAND_IN.read_text(), f".param threshold={threshold}", *deck_parameters(DECK, **(bracket or {})),
+                       control, ".end", ""])
     return run_ngspice(folder, text)
 
 
@@ -68,9 +83,9 @@ def printed(text, name):
     return [float(value) for value in re.findall(rf"^\s*{name}\s*=\s*({NUMBER})\s*$", text, re.MULTILINE)]
 
 
-@pytest.mark.parametrize("threshold", thresholds(), ids=["below_ground", "above_ground"])
-def test_margin_closes_on_the_threshold(tmp_path, threshold):
-    text = search(tmp_path, threshold)
+@pytest.mark.parametrize("threshold, bracket", thresholds(), ids=["own_bracket", "wide_below_ground", "wide_above_ground"])
+def test_margin_closes_on_the_threshold(tmp_path, threshold, bracket):
+    text = search(tmp_path, threshold, bracket)
     margins = printed(text, "margin_mv")
     assert len(margins) == 1, text[-3000:]
     threshold_mv = 1000 * threshold
