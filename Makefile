@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup generate pattern bench test check tables plots clean
+.PHONY: setup generate pattern bench test check tables plots clean records
 
 # Python environment
 $(VENV)/done: requirements.txt
@@ -97,3 +97,8 @@ model-records: layout
 .PHONY: leak-blocks
 leak-blocks: layout
 	signoff sim benches/records.toml leak_blocks --corner ff_hot --out build/leak_blocks
+
+# 30-sample records at the worst write and read points of the PVT grid, outside CI
+records: layout
+	signoff sim $(CONFIG) ewm --corner sf_cold --at vdd=1.32 --at temp=125 --samples 30 --out build/records/headroom
+	signoff sim $(CONFIG) snm --corner fs_hot --samples 30 --out build/records/rsnm
