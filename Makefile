@@ -100,5 +100,5 @@ leak-blocks: layout
 
 # 30-sample records at the worst write and read points of the PVT grid, outside CI
 records: layout
-	signoff sim $(CONFIG) ewm --corner sf_cold --at vdd=1.32 --at temp=125 --samples 30 --out build/records/headroom
+	signoff sim $(CONFIG) ewm --corner sf_cold --at vdd=1.32 --at temp=125 --at bracket_strong=-1 --samples 30 --out build/records/headroom
 	signoff sim $(CONFIG) snm --corner fs_hot --samples 30 --out build/records/rsnm

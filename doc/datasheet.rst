@@ -21,7 +21,9 @@ time the cycle. While pre_n is low the bitlines are precharged and equalised. Wh
 wl_en is high the addressed wordline is on. In a write cycle the write driver of every
 column pulls one bitline to the column's nvss node, and nbl_en fires the boost, which
 drives every column's nvss below ground by an amount set by code. One boost driver
-swings the three plate lines that all 16 banks share. In a read cycle sa_en fires the
+swings the three plate lines that all 16 banks share. When nbl_en falls, the footers
+turn back on and hold nvss at ground until the wordline closes, and the plates return
+only at the next precharge. In a read cycle sa_en fires the
 sense amplifiers, and dout holds the read data until the next read.
 
 The write driver is enabled by we and pre_n, so it is off whenever precharge is on. The
@@ -95,10 +97,14 @@ edges are used.
      - 4.2
    * - nbl_en
      - 1.8
-     - 4.7
+     - 3.7
    * - sa_en
      - 2.6
      - 4.8
+
+The boost acts between nbl_en rising and falling, and the footers hold the written
+bitline at ground for the rest of the wordline pulse, so nbl_en must fall before wl_en.
+At code 0 the boost never fires and the write driver is a plain pull-down to ground.
 
 The benches change addr, din, we and code half a cycle before the clk edge. Setup and hold
 times of the input registers were not characterised. wl_en must not rise before 1.2 ns,
@@ -115,11 +121,7 @@ fails). Its ports, sequence and behavioural model are described in the Margin sc
 document.
 
 Run the screen at the tester timing below. The boost fires 0.2 ns before a short wordline
-pulse, so that the far word needs part of the boost at the slow corner. At ss_cold the
-boost reaches the far bitline about 0.8 ns after nbl_en rises and the far wordline rises
-about 0.45 ns after wl_en, so the boosted level arrives as the far wordline reaches its
-top (waveforms at codes 1 and 2 from a scratch copy of the screen bench's far-slice sweep
-that saves them, extracted bitcell, not a committed run). The other phases
+pulse, so that the far word needs part of the boost at the slow corner. The other phases
 keep their normal edges.
 
 .. list-table::
@@ -133,41 +135,37 @@ keep their normal edges.
      - 4.8
    * - nbl_en
      - 1.8
-     - 2.76
+     - 2.73
    * - wl_en
      - 2.0
-     - 2.26
+     - 2.23
    * - sa_en
      - 2.6
      - 4.8
 
-The code ladder is narrow. At ss_cold the far word fails at code 7 with a 0.245 ns pulse
-and passes at code 0 with a 0.28 ns pulse (far-slice sweep of the screen bench, extracted
-bitcell), so one code is a few picoseconds of pulse, and the tester must place the wl_en
-edges to that accuracy.
+The cell writes the far word without the boost at ss_cold, so the code ladder is set by
+the pulse width and is very narrow. The screen_ladder record bench
+(``signoff sim benches/records.toml screen_ladder --corner ss_cold --at screen_wl_ns=W``,
+far slice, extracted bitcell, nominal) gives:
 
 .. list-table::
    :header-rows: 1
 
    * - wl_en pulse (ns)
-     - 0.245
-     - 0.25
-     - 0.255
-     - 0.26
-     - 0.265
-     - 0.27
-     - 0.28
+     - 0.22
+     - 0.23
+     - 0.24
    * - weakest passing code, far slice, ss_cold
-     - fails at 7
-     - 6
-     - 5
+     - none (code 7 fails)
      - 3
-     - 1
-     - 1
      - 0
 
-These sweeps were run at a relative tolerance of 1e-3. The screen bench runs both the macro
-and the far slice at 2e-3, where the 0.26 ns pulse gives code 2.
+At 0.23 ns the far cell flips 158, 170, 181, 195 and 280 ps after its wordline at codes 7
+to 3. The whole ladder lies within 20 ps of pulse width, so the tester must place the
+wl_en edges to a few picoseconds, and a code reported by the screen is a relative measure
+of the far word's write strength, not an absolute one. The screen bench runs the
+sequencer on the macro and the far-slice sweep at the same timing. It gives code 4 on the
+macro and code 3 on the far slice, one code apart, which the specification allows.
 
 Measured figures
 ----------------
@@ -242,12 +240,14 @@ Model figures
 -------------
 
 The model gives the extended write margin from the far cell's static write trip, corrected
-for the finite pulse and for the column's resistance and the fight current, and takes the
+for the finite pulse and for the column's resistance and the fight current. It takes the
 boost level as the driver swing times the selected share of the bank over the whole nvss
-capacitance. Its parameters come from block runs of the leaf cells that the model bench
-makes at each corner, and the far-slice margin is never one of them. The table gives the
-model bench's figures at every corner (``make model-records``, runs under
-build/records/model/, nominal).
+capacitance, lifted during the pulse by the far cell's own current (the held cell's until
+it flips, the written cell's after it) and the unselected pass gates' leakage. Its
+parameters come from block runs that the model bench makes at each corner, and the
+far-slice margin and level are never among them. The table gives the model bench's
+figures at every corner at the default code (``make plots``, model runs under
+build/plots/model/ of commit 781829e, nominal).
 
 .. list-table::
    :header-rows: 1
@@ -256,48 +256,50 @@ build/records/model/, nominal).
      - Margin, model (mV)
      - Margin, far slice (mV)
      - Code 6 level, model (mV)
-     - Read access, model (ns)
+     - Code 6 level, far slice (mV)
    * - tt
-     - 104.7
-     - 107.7
-     - -226
-     - 2.99
+     - 236.4
+     - 236.2
+     - -196.5
+     - -202.7
    * - ss_cold
-     - 133.5
-     - 134.3
-     - -209
-     - 3.25
+     - 204.3
+     - 197.2
+     - -173.5
+     - -179.5
    * - sf_cold
-     - 67.9
-     - 69.0
-     - -202
-     - 3.13
+     - 157.6
+     - 149.1
+     - -174.3
+     - -180.5
    * - ff_hot
-     - -94.7
-     - -81.9
-     - -232
-     - 2.90
+     - 178.8
+     - 188.1
+     - -218.2
+     - -220.4
    * - fs_hot
-     - 167.4
-     - 164.4
-     - -206
-     - 3.09
+     - 287.7
+     - 282.0
+     - -176.9
+     - -181.4
 
-The boost level at every code and corner, and the write and read failure probability from
-4 to 6 sigma, are in the model records document. Note that the model's boost level is the
-level just after the plate edge. At ff_hot the hot leakage lifts nvss by about 60 mV
-during the pulse (-170 mV on the far slice at code 6), so the model's write headroom and
-failure probability at ff_hot are optimistic. Read the transistor record of the write
-headroom at ff_hot under Known limitations.
+The far-slice levels in this table are those of the code_levels bench. The sign-off holds
+the model's margin within 40 mV and its level within 30 mV of the far slice at every
+corner (rows model_ewm and model_level). The boost level at every code and corner, and
+the write and read failure probability from 4 to 6 sigma, are in the model records
+document.
 
 Gate-oxide stress
 -----------------
 
-During a boosted write, every device with a gate at vdd over a drain or source on the
-boosted nodes sees vdd plus the boost across its gate oxide. These are the write driver's
-pull-down and pull-up on the written bitline, the precharge and equaliser devices, the
-selected cell's pass gate and the written cell's own devices, whose low node follows the
-bitline below ground. The worst stress is at the fast corners with code 7.
+During a boosted write, a device with one terminal at vdd and another on the boosted
+nodes sees vdd plus the boost. These are the write driver's pull-downs and pull-ups, the
+precharge and equaliser devices, the footer, the selected cell's pass gates and the
+written cell's own devices. The kit's low-voltage model cards rate every terminal pair
+(VGS, VGD, VGB, VDS, VDB, VSB) at 1.6 V. The nbl bench prints the largest voltage across
+any of these pairs at code 7, and the ballast is sized so that it stays within 1.6 V at
+every point of the PVT grid. The deepest point is fast, 1.32 V, -40 C with the largest
+capacitor.
 
 .. list-table::
    :header-rows: 1
@@ -305,27 +307,27 @@ bitline below ground. The worst stress is at the fast corners with code 7.
    * - Condition
      - Lowest bitline (mV)
      - Lowest nvss (mV)
-     - Peak oxide voltage (V)
-     - Time above vdd + 50 mV in each write (ns)
+     - Largest terminal voltage (mV)
+     - Time with nvss below -50 mV in each write (ns)
      - Run
    * - ff, 1.32 V, 125 C, code 7
-     - -208
-     - -239
-     - 1.56
-     - 2.2
+     - -248.5
+     - -264.8
+     - 1582.8
+     - 1.84
      - extracted bitcell, nbl at ff_hot
    * - ff, 1.32 V, -40 C, code 7
-     - -301
-     - -315
-     - 1.64
-     - 2.0
+     - -255.4
+     - -268.2
+     - 1586.1
+     - 1.81
      - extracted bitcell, nbl at ff_hot with temp = -40
 
-The peak is the supply minus the lowest of the written bitline, nvss and the written
-cell's low node, and it lasts from the boost edge until the footer turns back on after
-nbl_en falls. At the default code the stress is about one code step (about 40 mV) lower.
-With a write in every cycle at 100 MHz, a device sees this stress for about 22% of the
-time.
+These runs were made with ``signoff sim signoff/gaiter_bitline.toml nbl --corner ff_hot``
+(and ``--at temp=-40``) on commit 019b9dd. The sign-off holds the largest terminal voltage
+to 1.6 V at both temperatures (row device_voltage). The stress lasts from the boost edge
+until the footers turn back on when nbl_en falls. At the default code it is about one
+code step (about 35 mV) lower.
 
 Standby leakage
 ---------------
@@ -373,85 +375,63 @@ layout plots are made by ``make layout-plots``.
 .. image:: plots/write_sf_cold.png
 
 The far-cell write at the default code at sf_cold and 125 C (write bench on the far slice,
-extracted bitcell). The nominal far cell does not flip while the written bitline sits at
-about +30 mV behind the write driver and the footer. The boost arrives at about 2.3 ns
-and takes the bitline to about -150 mV, and the cell flips 0.3 ns later, 1.06 ns after
-its wordline rose.
+extracted bitcell). The far cell flips about 0.4 ns after its wordline rises, before the
+boost, 0.33 ns after its wordline crosses half the supply. The boost then takes the
+written bitline to about -0.18 V, the footers return when nbl_en falls, and the bitline
+is back at ground before the wordline falls.
 
 .. image:: plots/nbl_ff_hot.png
 
-Code 7 at ff_hot (nbl bench on the far slice, extracted bitcell). The written bitline
-reaches -208 mV and the far cell flips with the boost. When the boost is released after
-the wordline has fallen, nvss rises by about 0.12 V for a few hundred picoseconds, while
-the footers are already on.
+Code 7 at ff_hot (nbl bench on the far slice, extracted bitcell). The far cell flips
+before the boost, and the written bitline reaches -248 mV. The footers return at about
+3.9 ns, and the plates rise only after precharge starts, so their release bump (about
+0.1 V on nvss) comes after the wordline has fallen.
 
 .. image:: plots/butterfly_fs_hot.png
 
 Hold and read butterfly curves of the extracted bitcell at fs_hot and 1.08 V, nominal
-(butterfly bench). The hold margin is 410 mV and the read margin 234 mV, with both lobes
-alike. The read static noise margin row is judged at mean - 3 sigma over 30 samples
-(202.3 mV at fs_hot).
+(butterfly bench). The hold margin is 407 mV and the read margin 212 mV, with both lobes
+alike. The read static noise margin row is judged at mean - 3 sigma over 30 samples.
 
 .. image:: plots/nbl_code.png
 
 Lowest written-bitline level against the code at every corner, nominal. The points are the
 far slice (code_levels bench, extracted bitcell) at the normal timing, and the lines are
-the model's level after the plate edge. Above code 1 each code step lowers the level by
-30 to 47 mV on the far slice. At code 6 the model agrees within 13 mV except at ff_hot,
-where the far slice reaches -170 mV and the model -232 mV, because the model leaves out
-the leakage that pulls nvss back at 125 C.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Far slice, code 6 (mV)
-     - Model, code 6 (mV)
-   * - tt
-     - -237.5
-     - -225.6
-   * - ss_cold
-     - -208.2
-     - -208.8
-   * - sf_cold
-     - -209.4
-     - -201.7
-   * - ff_hot
-     - -169.7
-     - -232.3
-   * - fs_hot
-     - -211.8
-     - -205.5
+the model. Every code step lowers the level by 24 to 44 mV on the far slice, and the
+model agrees within 11 mV at every code from 1 up.
 
 .. image:: plots/ewm_corners.png
 
 Extended write margin and NBL headroom at every corner, nominal, from the model and from
-the far slice side by side. Both margins come from the model bench, and the headroom is
-the margin minus the level at code 6 (the model's own, and the code_levels bench's for the
-far slice). ff_hot has the least headroom (87.8 mV on the far slice, nominal).
+the far slice side by side (model bench, with the code_levels bench's level for the far
+slice). sf_cold has the least headroom of the locked corners (329.6 mV on the far slice,
+nominal). The least of the whole PVT grid is at sf, 1.32 V, 125 C (see the crossings).
 
 .. image:: plots/read_access.png
 
 Read access of the far word and bit at every corner at -40 and 125 C (read bench on the
-read slice, extracted bitcell, nominal). The slowest point is ss_cold at -40 C with
-3.38 ns, and temperature moves the access by less than 0.05 ns at every corner.
+read slice, extracted bitcell, nominal). The slowest point is ss_cold at -40 C, and
+temperature moves the access by less than 0.05 ns at every corner.
 
 .. image:: plots/gaiter_array.png
 
-The drawn 16 x 16 array (48.17 x 48.02 um), tiled from the mirrored bitcell tile of
-2.92 x 3.68 um, which passes the kit's DRC and LVS on its own and in the array.
+The drawn 16 x 16 array, tiled from the mirrored bitcell tile of 2.82 x 2.86 um pitch,
+which passes the kit's DRC and LVS on its own and in the array.
 
 Known limitations
 -----------------
 
-The far cell's write headroom at the default code is thinnest at ff_hot, not at the slow
-corner where the specification holds it. Over 30 samples at ff_hot (extracted bitcell, ``signoff sim benches/records.toml ewm
---corner ff_hot --samples 30 --at bracket_strong=-0.9 --at bracket_weak=0.1``) the headroom is 70.1 mV mean with
-42.6 mV sigma, -57.7 mV at mean - 3 sigma, and one sample of the 30 was not written within
-the pulse at code 6. Code 7 gives about 38 mV more. Until the cell is rebalanced for
-ff_hot, expect write failures of weak far cells at fast, high-supply, hot conditions, and
-use the margin screen at that corner to find them. The item is listed in signoff/pending.
+The margin screen resolves codes by the wordline pulse width at ss_cold, not by the boost
+level, because the cell writes without the boost there. Seven codes lie within 20 ps of
+pulse width, so treat the screen's code as a relative measure and hold the tester's
+wl_en edges to a few picoseconds. The item is listed in signoff/pending.
 
-The standby leakage misses its stretch limit of 1 uA at ff_hot (14.5 uA).
+When a far cell fails to write and keeps fighting the written bitline, the footers hold
+the bitline at the driver's level, which is about +23 mV at sf, 1.32 V, 125 C at every
+code (crossings, far cell held unwritten). Before this release the bitline floated and
+rose to +0.28 to +0.40 V. The level can't be brought below ground by a grounded driver
+and is listed in signoff/pending.
 
-The sign-off takes more CPU time than its budget of 180 CPU minutes (see the README).
+The standby leakage misses its stretch limit of 1 uA at ff_hot.
+
+The sign-off takes more CPU time than its budget (see the README).

@@ -74,7 +74,7 @@ each case.
        read and no figure on a wrong value or a missing edge.
      - read bench at every corner
    * - R7
-     - The macro has about 3,800 PSP devices, so one 64-cycle pattern run takes close
+     - The macro has about 3,800 PSP devices, so one 65-cycle pattern run takes close
        to the tool's default limit of 30 minutes, and the benches add up to several
        CPU hours.
      - medium

@@ -210,7 +210,8 @@ In the first crossing runs, the read bench at fast_small_cap (ff, 1.32 V, 125 C,
 capacitor, highest resistance) read the old data in both reads of the far bit. Those
 runs were made while the read slice and the boost bank were being changed, and the
 bench saves only clk and dout15, so the cause was not found. With the final netlists the
-same crossing reads correctly (doc/crossings.rst). The case stays in the crossing table.
+same crossing read correctly. The grid crossings of the present release do not run the
+read bench, which is listed in signoff/pending.
 
 Screen timing with the boost inside a short wordline pulse
 ----------------------------------------------------------
@@ -304,7 +305,9 @@ the kit buffer that drives pre_n. The same transient passed when it was run alon
 the failure depended on the transients before it in the search. A 1 Tohm shunt on every
 node did not clear it in every case. Trapezoidal integration and a 20 ps largest step
 both ran the failing searches through, and the bench now uses the trapezoidal rule,
-which kept the run time and moved the margin by 0.2 to 10 mV.
+which kept the run time and moved the margin by 0.2 to 10 mV. One search still stops the
+same way under the trapezoidal rule, at ff, 1.32 V, -40 C in the grid crossings, and is
+listed in signoff/pending.
 
 Relative tolerance of 3e-3 in the pattern run
 ---------------------------------------------

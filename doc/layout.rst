@@ -143,17 +143,17 @@ width is changed, you must copy the new values from the extraction.
      - 0.076
      - 0.78
    * - xpg_q, xpg_qb (drain bl or blb, source q or qb)
-     - 0.15 / 0.25
+     - 0.15 / 0.20
      - 0.1005
      - 1.34
      - 0.07325
      - 0.81
    * - xpu_q, xpu_qb (drain q or qb, source vdd)
-     - 0.47 / 0.13
-     - 0.1598
-     - 1.62
-     - 0.0893
-     - 0.85
+     - 0.37 / 0.13
+     - 0.1258
+     - 1.42
+     - 0.0703
+     - 0.75
 
 Extracted capacitance
 ---------------------
@@ -172,31 +172,31 @@ gates comes on top, through ad and pd in the device model.
      - Capacitance (fF)
    * - bl of the tile
      - 1
-     - 0.480
+     - 0.462
    * - wl of the tile
      - 1
-     - 1.27
+     - 1.23
    * - bl15 of the array (right edge)
      - 16
-     - 7.50
+     - 7.21
    * - bl1 to bl14 and every blb of the array
      - 16
-     - 8.95
+     - 8.88
    * - bl0 of the array (left edge, beside the supply straps)
      - 16
-     - 8.30
+     - 8.08
    * - wl1 to wl14 of the array
      - 16
-     - 21.9
+     - 21.3
    * - wl0 and wl15 of the array
      - 16
-     - 19.4
+     - 18.8
 
-Sixteen tiles give 7.68 fF, and bl15, which has no column on its right, is 2.3% below
-that. Every inner bitline couples about 2.8 fF to the same-polarity bitline of the
-mirrored column beside it, so use 8.95 fF for a bitline inside the array. The far slice
-and the read slice put the extracted tile on the far column, whose bitline has no
-neighbour on its right, so the tile's own 0.48 fF a cell is the right figure there.
+Sixteen tiles give 7.39 fF, and bl15, which has no column on its right, is 2.4% below
+that. Every inner bitline couples to the same-polarity bitline of the mirrored column
+beside it, so use 8.88 fF for a bitline inside the array. The far slice and the read
+slice put the extracted tile on the far column, whose bitline has no neighbour on its
+right, so the tile's own 0.462 fF a cell is the right figure there.
 
 Latch-up and wide-metal rules
 -----------------------------

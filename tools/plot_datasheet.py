@@ -54,8 +54,13 @@ class Runs:
         self.config = config
         self.folder = folder
         self.cores = cores
-        listed = tomllib.loads((ROOT / config).read_text())
-        self.benches = {bench["name"] for bench in listed.get("bench", [])}
+        self.benches = set()
+        pending = [config]
+        while pending:
+            listed = tomllib.loads((ROOT / pending.pop()).read_text())
+            self.benches |= {bench["name"] for bench in listed.get("bench", [])}
+            included = listed.get("include", [])
+            pending += [included] if isinstance(included, str) else included
         self.model_points = {}
         self.levels = {}
 
