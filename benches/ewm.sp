@@ -60,7 +60,9 @@ xslice bl blb d we pre_n wl_en nbl_en code0 code1 code2 vbst vfoot vdd 0 far_sli
 * -40 C, depending on the transients before. Trapezoidal integration ran those searches
 * through and moved the margin by 0.2 to 10 mV, inside the search's 5 mV steps at the cell's
 * slope, for the same run time.
-.option reltol=1e-3 method=trap
+* The 1 Tohm shunt on every node lets the operating point converge at the few footer levels
+* where it failed for one mismatch sample (ss_cold, vfoot 0.1625 V at code 0).
+.option reltol=1e-3 method=trap rshunt=1e12
 
 * The run ends 1 ns after wl_en falls, because a slow sample's far wordline can fall after 4.7 ns.
 .tran 10p 5.2n 0 40p
