@@ -11,7 +11,7 @@ drawn tile (capacitance only), and the periphery is simulated from its schematic
 estimated wire loads, so a transistor figure is marked "extracted bitcell". Model figures
 come from the numpy and scipy model (model/), whose parameters are fitted to block runs
 at the same corner. Unless a line says otherwise, the transistor figures are those of the
-clean-clone CI run of ``signoff run`` that the README names (commit 63ee207).
+clean-clone CI run of ``signoff run`` that the README names (commit 781829e).
 
 Operation
 ---------
@@ -177,54 +177,69 @@ Measured figures
      - Limit
      - Result
      - Source and run
-   * - checkerboard and inverse, 256 cells
+   * - checkerboard and inverse in march order, 256 cells
      - 0 bits
      - 0 bits at every corner, and at 150 MHz at ss_cold
      - extracted bitcell, pattern on the macro
    * - read access, far word and bit
      - 4.5 ns
-     - 3.06 (tt), 3.38 (ss_cold), 3.22 (sf_cold), 3.18 (fs_hot), 2.91 (ff_hot)
-     - extracted bitcell, read on the read slice, worst of -40 and 125 C
+     - 3.38 ns (ss_cold, -40 C), 2.86 to 3.38 ns over the corners
+     - extracted bitcell, read on the read slice, -40 and 125 C
    * - far-cell write, default code 6
      - 3.0 ns
-     - 0.89 (tt), 0.57 (ss_cold), 1.06 (sf_cold), 0.28 (fs_hot), 0.87 (ff_hot)
-     - extracted bitcell, write on the far slice, worst of -40 and 125 C
+     - 0.33 ns (sf_cold, 125 C), 0.12 to 0.33 ns over the corners; 0.40 ns at sf, 1.32 V,
+       125 C
+     - extracted bitcell, write on the far slice, -40 and 125 C
    * - bitline low level at code 7
      - -350 mV or higher
-     - -208 mV (ff_hot)
+     - -248.5 mV (ff_hot), -255.4 mV (ff, 1.32 V, -40 C)
+     - extracted bitcell, nbl on the far slice
+   * - largest device terminal voltage at code 7
+     - 1.6 V (kit rating)
+     - 1.586 V (ff, 1.32 V, -40 C), 1.583 V (ff_hot)
+     - extracted bitcell, nbl on the far slice
+   * - written bitline when the far wordline falls, code 7
+     - 0 mV or lower
+     - -2.5 mV (ff_hot)
      - extracted bitcell, nbl on the far slice
    * - unselected high-node dip at code 7
      - 150 mV
-     - 7.5 mV (ff_hot)
+     - 9.1 mV (ff_hot)
      - extracted bitcell, nbl on the far slice
-   * - NBL headroom
+   * - NBL headroom, 30 samples
      - 80 mV (mean - 3 sigma)
-     - 268 mV (ss_cold), 150 mV (sf_cold), 30 samples each
+     - 317.1 mV (ss_cold), 282.9 mV (sf_cold)
+     - extracted bitcell, ewm on the far slice, verification run of commit 3b35023 (see
+       the README)
+   * - NBL headroom at sf, 1.32 V, 125 C
+     - 80 mV
+     - 289.1 mV nominal; 176.6 mV at mean - 3 sigma of 30 samples (290.6 mV mean,
+       38.0 mV sigma, ``make records``)
      - extracted bitcell, ewm on the far slice
-   * - extended write margin at sf_cold
-     - none
-     - +59.0 mV mean, 25.8 mV sigma, -18.5 mV at mean - 3 sigma
-     - extracted bitcell, ewm, 30 samples
-   * - read static noise margin at 1.08 V
+   * - read static noise margin at 1.08 V, 30 samples
      - 100 mV (mean - 3 sigma)
-     - 209.8 mV (ff_hot), 202.3 mV (fs_hot), 30 samples each
+     - 175.6 mV at fs_hot (203.8 mV mean, 9.4 mV sigma), the lower of ff_hot and fs_hot
      - extracted bitcell, snm on the tile
    * - supply power, alternating writes and reads
      - 600 uW
-     - 392 uW (tt)
+     - 373.8 uW (tt)
      - extracted bitcell, power on the macro
    * - weakest passing code of the screen, sequencer against transistors
      - within 1 code
-     - sequencer 2, far slice 2 (ss_cold)
+     - sequencer 4, far slice 3 (ss_cold)
      - extracted bitcell, screen bench (sequencer in d_cosim against the macro, far-slice
        sweep)
    * - model extended write margin against transistors
      - 40 mV
-     - 0.8 (ss_cold), 1.1 (sf_cold), 3.0 (tt), 12.8 (ff_hot), 3.0 (fs_hot)
+     - 9.3 mV (ff_hot), 0.2 to 9.3 mV over the corners
+     - model against the far slice (extracted bitcell), model bench
+   * - model boost level at code 6 against transistors
+     - 30 mV
+     - 6.6 mV (ss_cold), 0.6 to 6.6 mV over the corners
      - model against the far slice (extracted bitcell), model bench
    * - screen sequencer checks, unknown outputs after reset
      - 0 and 0
-     - 0 of 71 checks failed, 0 unknown bits in 1483 samples
+     - 0 failed checks, 0 unknown outputs
      - RTL and behavioural model in Icarus, logic bench
    * - sequencer through the OpenROAD flow
      - 0 violations, slack of at least 0 ns
@@ -233,7 +248,7 @@ Measured figures
      - routed sequencer, flow bench
    * - standby leakage (stretch)
      - 1 uA
-     - 14.5 uA (ff_hot), not met
+     - 11.1 uA (ff_hot), not met
      - extracted bitcell, leak on the macro
 
 Model figures
@@ -332,10 +347,10 @@ code step (about 35 mV) lower.
 Standby leakage
 ---------------
 
-With the clock stopped low, precharge on and every enable low, the macro draws 14.5 uA at
+With the clock stopped low, precharge on and every enable low, the macro draws 11.1 uA at
 ff_hot (leak bench on the macro, extracted bitcell). The stretch limit of 1 uA is not met.
-A block-by-block run at the same corner (``make leak-blocks``, extracted bitcell and
-schematic blocks) shows where it goes.
+A block-by-block run at the same corner (``make leak-blocks`` on commit 3b35023,
+extracted bitcell and schematic blocks) shows where it goes.
 
 .. list-table::
    :header-rows: 1
@@ -345,22 +360,22 @@ schematic blocks) shows where it goes.
      - Leakage (uA)
    * - bitcells, holding data
      - 256
-     - 5.3
-   * - boost driver, plate drivers off
-     - 1
-     - 3.7
+     - 4.0
    * - input registers (kit cells)
      - 24
      - 2.8
    * - precharge, write drivers and sense amplifiers
      - 16 each
      - 1.6
+   * - boost driver and footers, plate drivers off
+     - 1
+     - 1.4
    * - wordline drivers
      - 16
      - 0.7
    * - clock, phase and predecode buffers (the rest of the macro total)
      -
-     - about 0.4
+     - about 0.6
 
 Meeting 1 uA would need a power-gated periphery and higher-threshold devices in the
 cells, which this design does not have.
@@ -368,7 +383,7 @@ cells, which this design does not have.
 Plots
 -----
 
-The plots are made by tools/plot_datasheet.py (``make plots``), which runs every bench
+The plots are made by tools/plot_datasheet.py (``make plots``, run on commit 781829e), which runs every bench
 through signoff at the corners named and reads the figures from its summary lines. The
 layout plots are made by ``make layout-plots``.
 

@@ -105,13 +105,13 @@ Sizes
      - Bounding box (um)
      - Area (um2)
    * - bitcell
-     - 2.92 x 2.96
-     - 2.92 x 3.68
-     - 10.75
+     - 2.82 x 2.86
+     - 2.82 x 3.58
+     - 10.10
    * - gaiter_array
-     - 46.72 x 47.36
-     - 48.17 x 48.02
-     - 2313.1
+     - 45.12 x 45.76
+     - 46.57 x 46.42
+     - 2161.8
 
 The bounding box of the tile includes the halves of the NWell and pSD that lie beyond
 the shared edges. The area is the figure CELL.area_um2 of the configurations below.
@@ -261,7 +261,7 @@ have a configuration of kind analog, which you run one at a time:
    signoff run signoff/bitcell.toml
    signoff run signoff/gaiter_array.toml
 
-The results of those runs in the clean-clone CI run of this layout are:
+The results of those runs in the clean-clone CI run of commit 781829e on 6 cores are:
 
 .. list-table::
    :header-rows: 1
@@ -276,14 +276,14 @@ The results of those runs in the clean-clone CI run of this layout are:
      - 6 devices and 5 ports match
      - 1536 devices and 50 ports match
    * - area row
-     - 10.75 um2, at most 14.1
-     - 2313.1 um2, at most 3040
+     - 10.10 um2, at most 14.1
+     - 2161.8 um2, at most 3040
    * - read SNM of the extracted tile, 1.08 V, mean - 3 sigma of 30 samples
-     - 202.3 mV at fs_hot, 209.8 mV at ff_hot, at least 100
+     - 175.6 mV at fs_hot, the lower of ff_hot and fs_hot, at least 100
      - not run
    * - bitline capacitance of bl15 with its 16 cells (array bench)
      - not run
-     - 10.33 (ff_hot) to 10.53 fF (ss_cold), at most 25
+     - 10.04 to 10.24 fF (ss_cold), at most 25
    * - planted fault layout_tie_gap
      - caught by DRC (LU.b)
      - not listed

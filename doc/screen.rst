@@ -169,7 +169,7 @@ the four phases from your testbench at the following times after each rising clk
      - 4.2
    * - nbl_en
      - 1.8
-     - 4.7
+     - 3.7
    * - sa_en
      - 2.6
      - 4.8
@@ -218,8 +218,10 @@ Screen on transistors
 ---------------------
 
 Run the screen at the tester timing given in the datasheet, in which the boost fires 0.2 ns
-before a 0.26 ns wordline pulse. At the normal timing the far word writes at code 0
-at the slow corner, so every die would report code 0.
+before a 0.23 ns wordline pulse. At the normal timing the far word writes at code 0
+at the slow corner, so every die would report code 0. At the screen timing the far
+slice reports code 3 and the sequencer on the macro code 4 at ss_cold (screen bench),
+and the whole code ladder lies within 20 ps of pulse width (see the datasheet).
 
 The screen bench (gaiter/screen.py, the command bench screen) checks the sequencer
 against the transistors at ss_cold. It compiles the sequencer with a wrapper
