@@ -315,3 +315,12 @@ Relative tolerance of 3e-3 in the pattern run
 A relative tolerance of 3e-3 had cut a 6-cycle profile run by 18%. On the whole 65-cycle
 run at tt it stopped at 31.6 ns with "timestep too small" in the kit buffer that drives
 pre_n, twice. The pattern run keeps 2e-3.
+
+Margin search operating point at one footer level
+-------------------------------------------------
+
+In the clean-clone CI run of commit 781829e, two of the 60 nbl_headroom samples at
+ss_cold gave no figure. The search's transient at vfoot 0.1625 V (code 0) failed its
+operating point after gmin and source stepping, and the same setting failed alone, while
+0.1626 V passed. A 1 Tohm shunt on every node lets that operating point converge, and a
+rerun of all 60 samples with it gave every figure (317.1 and 282.9 mV at mean - 3 sigma).
