@@ -37,9 +37,17 @@ xwl 0 0 0 wl_row wl_vdd 0 wl_driver
 vdrv drv_vdd 0 {vdd}
 xdriver 0 drv_vdd 0 0 0 drv_foot drv_plate0 drv_plate1 drv_plate2 drv_vdd drv_vdd 0 boost_driver
 
-* one input register, clock and data low
+* one input register, clock and data low, holding the 0 that it took last
+* ck_n is on the register's own supply, so that its gate leakage counts with the register.
 vreg reg_vdd 0 {vdd}
-xreg reg_q reg_qn 0 0 reg_vdd reg_vdd 0 sg13g2_dfrbp_1
+xreg 0 0 reg_vdd reg_q reg_qn reg_vdd 0 register
+.ic v(reg_q)=0 v(reg_qn)={vdd}
+
+* the clock buffer and phase generator that the 24 registers share, clock low
+vclk clk_vdd 0 {vdd}
+xclk_buf clk_b 0 clk_vdd 0 sg13g2_buf_8
+xck_n_gen ck_n clk_b clk_vdd 0 sg13g2_inv_16
+xck_gen ck ck_n clk_vdd 0 sg13g2_inv_8
 
 .option reltol=1e-4
 .tran 100p {trun}
@@ -53,6 +61,7 @@ xreg reg_q reg_qn 0 0 reg_vdd reg_vdd 0 sg13g2_dfrbp_1
 .meas tran i_wl_driver avg par('-i(vwl)') from={trun-1n} to={trun}
 .meas tran i_boost_driver avg par('-i(vdrv)') from={trun-1n} to={trun}
 .meas tran i_register avg par('-i(vreg)') from={trun-1n} to={trun}
+.meas tran i_clock avg par('-i(vclk)') from={trun-1n} to={trun}
 
 * macro totals in uA, by the number of each block
 .meas tran cells_ua param='256 * i_cell * 1e6'
@@ -60,3 +69,4 @@ xreg reg_q reg_qn 0 0 reg_vdd reg_vdd 0 sg13g2_dfrbp_1
 .meas tran rows_ua param='16 * i_wl_driver * 1e6'
 .meas tran boost_ua param='(i_boost_driver + 16 * i_bank_foot) * 1e6'
 .meas tran registers_ua param='24 * i_register * 1e6'
+.meas tran clock_ua param='i_clock * 1e6'

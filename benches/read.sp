@@ -1,4 +1,4 @@
-Read access of the far word and bit
+Read access of the far word and bit, and the address path's slack
 
 .param tck_ns=10
 .include design.spice
@@ -38,10 +38,14 @@ cload15 dout15 0 10f
 .tran 100p {cycles*tck} 0 1n
 
 .control
-save v(clk) v(dout15)
+* wl_b at the wordline drivers and the predecoded lines give the address path's slack
+save v(clk) v(dout15) v(xdut.wl_b) v(xdut.la0) v(xdut.la1) v(xdut.la2) v(xdut.la3)
++ v(xdut.lb0) v(xdut.lb1) v(xdut.lb2) v(xdut.lb3)
 run
 set wr_singlescale
 set wr_vecnames
 echo $&period_ns > period.txt
 wrdata read.txt v(clk) v(dout15)
+wrdata address.txt v(xdut.wl_b) v(xdut.la0) v(xdut.la1) v(xdut.la2) v(xdut.la3)
++ v(xdut.lb0) v(xdut.lb1) v(xdut.lb2) v(xdut.lb3)
 .endc

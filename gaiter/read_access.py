@@ -1,4 +1,4 @@
-"""Read access of the far word and bit"""
+"""Read access of the far word and bit, and the slack of the address path"""
 
 import os
 import pathlib
@@ -14,6 +14,11 @@ from gaiter.waveform import wrong_bits as waveform_bits
 FAR_WORD = stimulus.WORDS - 1
 FAR_BIT = stimulus.BITS - 1
 COLUMNS = ["v(clk)", f"v(dout{FAR_BIT})"]
+
+# the wordline enable at the wordline drivers and the predecoded lines, la0 to la3 then lb0 to lb3
+# Row r is selected by la(r mod 4) and lb(r div 4), as tools/make_macro.py wires the drivers.
+LINES = [f"la{index}" for index in range(4)] + [f"lb{index}" for index in range(4)]
+ADDRESS_COLUMNS = ["v(xdut.wl_b)"] + [f"v(xdut.{line})" for line in LINES]
 
 # clock edge search window
 EDGE_EARLY_NS = 0.5
@@ -88,6 +93,46 @@ def access_times(times, clock, far_bit, period_ns, vdd, cycles):
     return found
 
 
+def selecting_lines(address):
+    """Indexes into LINES of the two predecoded lines that select the row of address."""
+    return {address % 4, 4 + address // 4}
+
+
+def address_slacks(times, enable, lines, period_ns, vdd, cycles):
+    """(cycle index, slack in ns) of every cycle: the time from the predecoded lines' settling
+    to wl_b's 50% rise at the wordline drivers.
+
+    The lines have settled at their last 50% crossing between the cycle's start and that rise,
+    or at the cycle's start if none crosses then. Each cycle must have one rise of wl_b, the two
+    lines of its row high and the six others low at that rise, and a crossing of every line
+    that its address moved since the cycle before.
+    """
+    if lines.ndim != 2 or lines.shape[1] != len(LINES):
+        raise ReadError(f"{len(LINES)} predecoded lines are needed")
+    found = []
+    before = None
+    for index, cycle in enumerate(cycles):
+        start, end = index * period_ns * 1e-9, (index + 1) * period_ns * 1e-9
+        rises = [time for time, direction in crossings(times, enable, vdd / 2) if direction > 0 and start <= time < end]
+        if len(rises) != 1:
+            raise ReadError(f"cycle {index}: {len(rises)} rises of wl_b, not one")
+        rise = rises[0]
+        chosen = selecting_lines(cycle.address)
+        for line, name in enumerate(LINES):
+            level = float(np.interp(rise, times, lines[:, line]))
+            if (level > vdd / 2) != (line in chosen):
+                raise ReadError(f"cycle {index}: {name} is at {level:.3f} V when wl_b rises, so row {cycle.address} is not selected alone")
+        settled = start
+        for line, name in enumerate(LINES):
+            moved = [time for time, _ in crossings(times, lines[:, line], vdd / 2) if start <= time <= rise]
+            if before is not None and (line in chosen) != (line in before) and not moved:
+                raise ReadError(f"cycle {index}: {name} makes no edge before wl_b rises, though the address moved it")
+            settled = max([settled, *moved])
+        found.append((index, (rise - settled) * 1e9))
+        before = chosen
+    return found
+
+
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
@@ -96,12 +141,17 @@ def main():
         period = read_period(folder / "period.txt")
         print(f"read: {len(times)} points over {times[-1] * 1e9:.1f} ns at a {period:g} ns period")
         timed = access_times(times, table[:, 0], table[:, 1], period, vdd, stimulus.read_cycles())
+        address_times, address_table = read_table(folder / "address.txt", ADDRESS_COLUMNS)
+        slacks = address_slacks(address_times, address_table[:, 0], address_table[:, 1:], period, vdd, stimulus.read_cycles())
     except (KeyError, ValueError, ReadError) as error:
         print(f"read: no figure, {error}", file=sys.stderr)
         return 1
     for index, direction, access in timed:
         print(f"read: cycle {index}, dout{FAR_BIT} {'rises' if direction > 0 else 'falls'} {access:.3f} ns after the clock edge")
+    for index, slack in slacks:
+        print(f"read: cycle {index}, predecoded lines settled {slack:.3f} ns before wl_b rises")
     print(f"access_ns = {max(access for _, _, access in timed):.4f}")
+    print(f"address_slack_ns = {min(slack for _, slack in slacks):.4f}")
     return 0
 
 

@@ -47,6 +47,31 @@ def write_table(path, times, clock, far_bit):
     path.write_text(header + "\n" + "\n".join(rows) + "\n")
 
 
+def address_waveforms(cycles, settle_ns=0.5, enable_ns=1.2, period_ns=PERIOD, vdd=VDD):
+    """wl_b and the eight predecoded lines: each cycle's two lines settle settle_ns after its start, and wl_b rises enable_ns after it."""
+    times = np.arange(0, len(cycles) * period_ns + STEP_NS / 2, STEP_NS) * 1e-9
+    enable = np.zeros_like(times)
+    lines = np.zeros((len(times), len(read_access.LINES)))
+    chosen_before = set()
+    for index, cycle in enumerate(cycles):
+        start = index * period_ns
+        enable += ramp(times, start + enable_ns - RAMP_NS / 2, 0, vdd) - ramp(times, start + enable_ns + 3.0, 0, vdd)
+        chosen = read_access.selecting_lines(cycle.address)
+        for line in range(len(read_access.LINES)):
+            was, now = (line in chosen_before) * vdd, (line in chosen) * vdd
+            if was != now:
+                after = times * 1e9 >= start + settle_ns - RAMP_NS / 2
+                lines[after, line] = ramp(times[after], start + settle_ns - RAMP_NS / 2, was, now)
+        chosen_before = chosen
+    return times, enable, lines
+
+
+def write_address_table(path, times, enable, lines):
+    header = "time " + " ".join(read_access.ADDRESS_COLUMNS)
+    rows = [" ".join(f"{value:.6e}" for value in (time, level, *row)) for time, level, row in zip(times, enable, lines)]
+    path.write_text(header + "\n" + "\n".join(rows) + "\n")
+
+
 def far_reads(cycles):
     return [index for index, address, _ in stimulus.expected_reads(cycles) if address == read_access.FAR_WORD]
 
@@ -169,17 +194,50 @@ def test_table_without_the_clock_fails(tmp_path):
         read_access.read_table(path)
 
 
+def test_known_address_slack_is_measured():
+    cycles = stimulus.read_cycles()
+    times, enable, lines = address_waveforms(cycles, settle_ns=0.55, enable_ns=1.2)
+    slacks = read_access.address_slacks(times, enable, lines, PERIOD, VDD, cycles)
+    assert [index for index, _ in slacks] == list(range(len(cycles)))
+    # a cycle whose address stays has no line edge, so its lines settled at the cycle's start
+    for index, slack in slacks:
+        moved = index == 0 or cycles[index].address != cycles[index - 1].address
+        assert slack == pytest.approx(0.65 if moved else 1.2, abs=0.002), index
+
+
+def test_wrong_row_at_the_enable_gives_no_slack():
+    cycles = stimulus.read_cycles()
+    times, enable, lines = address_waveforms(cycles, settle_ns=1.5, enable_ns=1.2)
+    with pytest.raises(read_access.ReadError, match="is not selected alone"):
+        read_access.address_slacks(times, enable, lines, PERIOD, VDD, cycles)
+
+
+def test_stuck_line_gives_no_slack():
+    cycles = stimulus.read_cycles()
+    times, enable, lines = address_waveforms(cycles)
+    moved = next(index for index in range(1, len(cycles)) if cycles[index].address != cycles[index - 1].address)
+    line = sorted(read_access.selecting_lines(cycles[moved].address) - read_access.selecting_lines(cycles[moved - 1].address))[0]
+    # the line moves 1 ns before the cycle starts, after the cycle before has used it
+    start = moved * PERIOD * 1e-9
+    early = (times >= start - 1e-9) & (times < start + 1.2e-9)
+    lines[early, line] = lines[np.searchsorted(times, start + 1.2e-9), line]
+    with pytest.raises(read_access.ReadError, match="makes no edge"):
+        read_access.address_slacks(times, enable, lines, PERIOD, VDD, cycles)
+
+
 def test_main_prints_the_slower_read(tmp_path, monkeypatch, capsys):
     cycles = stimulus.read_cycles()
     times, clock, far_bit = waveforms(cycles, rise_ns=3.4, fall_ns=2.2)
     write_table(tmp_path / "read.txt", times[::3], clock[::3], far_bit[::3])
+    write_address_table(tmp_path / "address.txt", *address_waveforms(cycles, settle_ns=0.6))
     (tmp_path / "period.txt").write_text("10\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     assert read_access.main() == 0
-    figures = [line for line in capsys.readouterr().out.splitlines() if "=" in line]
-    assert len(figures) == 1
-    assert float(figures[0].split("=")[1]) == pytest.approx(3.4, abs=0.005)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert sorted(figures) == ["access_ns", "address_slack_ns"]
+    assert float(figures["access_ns"]) == pytest.approx(3.4, abs=0.005)
+    assert float(figures["address_slack_ns"]) == pytest.approx(0.6, abs=0.005)
 
 
 def test_main_prints_no_figure_on_a_wrong_read(tmp_path, monkeypatch, capsys):

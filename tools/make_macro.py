@@ -14,6 +14,7 @@ PASS_GATE = (0.15, 0.20)
 DATA_GATE = {"pmos": 0.6, "nmos": 0.45}
 WRITE_ENABLE_GATE = {"pmos": 0.6, "nmos": 0.6}
 SENSE_GATE = {"pmos": 1.4, "nmos": 1.0}
+CLOCK_WIRE = "15f"
 GLOBAL_LINES = ("pre_b", "wl_b", "we_en", "fire", "sense", "c0", "c1", "c2", "foot", "plate0", "plate1", "plate2")
 
 
@@ -21,16 +22,32 @@ def bus(name, width):
     return " ".join(f"{name}{index}" for index in range(width))
 
 
+def clock_phases(vss="vss"):
+    """The clock buffer and the two clock phases that every register takes, with their wires."""
+    return [
+        "* clock buffer and phase generator, shared by the 24 registers",
+        "* ck_n carries 24 x 2.35 um of register gate, the ck inverter's 15 um and its wire (about",
+        "* 90 fF), and ck 24 x 1.55 um and its wire (about 65 fF). The second inverter is the skew",
+        "* between the phases, 60 to 80 ps at ss_cold.",
+        f"xclk_buf clk_b clk vdd {vss} sg13g2_buf_8",
+        f"xck_n_gen ck_n clk_b vdd {vss} sg13g2_inv_16",
+        f"xck_gen ck ck_n vdd {vss} sg13g2_inv_8",
+        "* clock lines along the 16 data registers at the column pitch and the 8 beside the",
+        "* predecoder, about 80 um of Metal2 each",
+        *(f"cwire_{net} {net} {vss} {CLOCK_WIRE}" for net in ("ck", "ck_n")),
+    ]
+
+
 def registers():
-    lines = ["* clock buffer", "xclk_buf clk_b clk vdd vss sg13g2_buf_8", ""]
+    lines = [*clock_phases(), ""]
     lines += ["* input registers"]
     for index in range(4):
-        lines.append(f"xreg_addr{index} a{index} a{index}_n clk_b addr{index} vdd vdd vss sg13g2_dfrbp_1")
+        lines.append(f"xreg_addr{index} addr{index} ck ck_n a{index} a{index}_n vdd vss register")
     for index in range(BITS):
-        lines.append(f"xreg_din{index} d{index} d{index}_n clk_b din{index} vdd vdd vss sg13g2_dfrbp_1")
-    lines.append("xreg_we we_q we_n clk_b we vdd vdd vss sg13g2_dfrbp_1")
+        lines.append(f"xreg_din{index} din{index} ck ck_n d{index} d{index}_n vdd vss register")
+    lines.append("xreg_we we ck ck_n we_q we_n vdd vss register")
     for index in range(3):
-        lines.append(f"xreg_code{index} c{index} c{index}_n clk_b code{index} vdd vdd vss sg13g2_dfrbp_1")
+        lines.append(f"xreg_code{index} code{index} ck ck_n c{index} c{index}_n vdd vss register")
     return lines + [""]
 
 
