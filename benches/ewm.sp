@@ -45,13 +45,24 @@ xslice bl blb d we pre_n wl_en nbl_en code0 code1 code2 vbst vfoot vdd 0 far_sli
 .ic v(xslice.xcell14_15.q)={vdd} v(xslice.xcell14_15.qb)=0
 .ic v(xslice.xcell15_15.q)={vdd} v(xslice.xcell15_15.qb)=0
 
-.param bracket_strong=0
-.param bracket_weak=1
-.param search_tries=11
+* The default bracket, vfoot 75 to 275 mV, lies about 4 sigma outside the margins of
+* ss_cold and sf_cold (197.2 and 149.1 mV nominal, sigma about 20 and 16 mV), which the deck
+* can't tell apart. Its ends are multiples of 1/16, so the search tries the knobs of the
+* 0 to 400 mV bisection and gives its margin, because near the threshold a late write moved
+* the level by 5.8 mV for 0.1 mV of vfoot. When every try falls on one side, the search
+* reaches on to 0 and 400 mV, since the worst write point (sf, 1.32 V, 125 C) has its margin
+* near 65 mV.
+.param bracket_strong=0.1875
+.param bracket_weak=0.6875
+.param reach_strong=0
+.param reach_weak=1
+.param search_tries=14
 .csparam supply={vdd}
 .csparam code_default={code_default}
 .csparam bracket_strong={bracket_strong}
 .csparam bracket_weak={bracket_weak}
+.csparam reach_strong={reach_strong}
+.csparam reach_weak={reach_weak}
 .csparam search_tries={search_tries}
 * solver
 * Steps of up to 40 ps and a relative tolerance of 1e-3 move the margin by about 1 mV
@@ -71,18 +82,27 @@ xslice bl blb d we pre_n wl_en nbl_en code0 code1 code2 vbst vfoot vdd 0 far_sli
 save v(bl) v(xslice.wl15_15) v(xslice.xcell15_15.q)
 
 * One knob runs from -1 (vbst at 1.45 V, code 7) through 0 (no boost) to +1 (vfoot at 0.4 V).
-* The default bracket, from no boost to the full footer lift, spans the margins of ss_cold
-* and sf_cold (+150 to +200 mV nominal, about 22 mV sigma), because the deck can't tell the
-* two corners apart (both 1.08 V, -40 C). A run elsewhere sets bracket_strong and bracket_weak.
+* A run elsewhere sets bracket_strong and bracket_weak (the crossings run -1 to +1); the
+* search never reaches past a bracket that is wider than the reach.
 * The ends are simulated only when every midpoint fell on one side, which proves the bracket.
 let vbst_top = 1.45
 let vfoot_top = 0.4
 let knob_strong = bracket_strong
 let knob_weak = bracket_weak
-let halvings = 7
+let far_strong = reach_strong
+let far_weak = reach_weak
+if far_strong gt knob_strong
+  let far_strong = knob_strong
+end
+if far_weak lt knob_weak
+  let far_weak = knob_weak
+end
 let tries = search_tries
 let resolution = 0.005
 let knob_step = 1 / 256
+* A gap of 1/128 (3.1 mV of vfoot) leaves the two sides' levels 1.9 mV to differ by within
+* the 5 mV closure. Where they differ more, one more halving reaches the knob step of 1/256.
+let knob_gap = 1 / 128
 let half = supply / 2
 let tenth = supply / 10
 
@@ -98,15 +118,46 @@ let closed = 0
 let count = 0
 let done = 0
 
+* count the halvings that bring the bracket to the gap
+let stage_end = 0
+let span = abs(knob_fail - knob_pass)
+while span gt knob_gap + 1e-9
+  let span = span / 2
+  let stage_end = stage_end + 1
+end
+
 while done = 0
   * pick the next setting
   let knob = (knob_pass + knob_fail) / 2
-  if count ge halvings
+  if count ge stage_end
+    * reach on past an end that every try fell short of, or else simulate that end
     if seen_pass = 0
-      let knob = knob_strong
+      if knob_strong gt far_strong
+        let knob_strong = far_strong
+        let knob_pass = far_strong
+        let span = abs(knob_fail - knob_pass)
+        while span gt knob_gap + 1e-9
+          let span = span / 2
+          let stage_end = stage_end + 1
+        end
+        let knob = (knob_pass + knob_fail) / 2
+      else
+        let knob = knob_strong
+      end
     end
     if seen_fail = 0
-      let knob = knob_weak
+      if knob_weak lt far_weak
+        let knob_weak = far_weak
+        let knob_fail = far_weak
+        let span = abs(knob_fail - knob_pass)
+        while span gt knob_gap + 1e-9
+          let span = span / 2
+          let stage_end = stage_end + 1
+        end
+        let knob = (knob_pass + knob_fail) / 2
+      else
+        let knob = knob_weak
+      end
     end
   end
 
