@@ -20,16 +20,15 @@ generate: setup
 	$(PYTHON) tools/make_macro.py
 	$(PYTHON) -m gaiter.stimulus
 
-# Typical-corner pattern run on the whole macro, at 100 MHz only
+# Typical-corner pattern run on the whole macro, at 100 MHz
 # Every target that simulates depends on layout, since each bench simulates the drawn
 # bitcell (build/layout/bitcell.gds); the layout script takes under a second.
-# --at tck_ns=10 leaves out the 150 MHz row's run. The run prints its cycles as it goes into
-# its run.log; PATTERN_OUT is signoff's own default folder, named so that the echo can give it.
-PATTERN_OUT := build/signoff/gaiter_bitline.sim.pattern
+# benches/typical.toml holds the one row that this run stands for, function_typical.
+PATTERN_OUT := build/pattern
 pattern: layout
-	@echo "== pattern bench at tt, 100 MHz only (one run, about 20 minutes of one core)"
-	@echo "== progress: tail -f $(PATTERN_OUT)/spec/pattern/tt_tck_ns_10.0/run.log"
-	signoff sim $(CONFIG) pattern --corner tt --at tck_ns=10 --out $(PATTERN_OUT)
+	@echo "== pattern bench at tt, 100 MHz (one run, about 20 minutes of one core)"
+	@echo "== progress: tail -f $(PATTERN_OUT)/spec/pattern/tt/run.log"
+	signoff sim benches/typical.toml pattern --corner tt --out $(PATTERN_OUT)
 
 # One bench at one corner: make bench BENCH=write CORNER=ss_cold
 BENCH ?= write

@@ -22,21 +22,19 @@ xdut clk addr0 addr1 addr2 addr3
 * array content at start
 .include array_start.spice
 
-* solver for a 3,300-device run
-* The macro runs with KLU, gear and a relative tolerance of 2e-3, with steps of up to 1 ns
-* between edges. That takes a run from about 26 to about 19 minutes of one core, and on
-* 6-cycle runs it moved the dout edges by 14 to 32 ps at some corners, far inside the
-* strobe just before the next clock edge. trtol 20 saved another quarter but stopped the tt and ff_hot runs
-* with "Timestep too small" in a kit input buffer. Keep the 10 ps print step, since it
+* solver for a 3,100-device run
+* The macro runs with KLU, gear and a relative tolerance of 2e-3, with steps of up to 0.5 ns
+* between edges. On 6-cycle runs this moved the dout edges by 14 to 32 ps at some corners
+* against reltol 1e-4, far inside the strobe just before the next clock edge. Steps of up to
+* 1 ns, trtol 20, reltol 3e-3 and the trapezoidal rule each stopped a run with "Timestep too
+* small" in a kit input buffer (xpre_drv or xclk_drv). Keep the 10 ps print step, since it
 * also sets the first step, and a larger one stalls gear integration near 0.55 ns.
-* reltol=3e-3 stopped the tt run at 31.6 ns (cycle 4) with "Timestep too small" on
-* xpre_drv.net1, so 2e-3 stays; with it the tt run at 100 MHz passed the march pattern in 17.6
-* minutes, dout settled at least 6.5 ns before each strobe.
-.option klu reltol=2e-3 method=gear
+* noinit keeps the 2,400-node initial solution out of run.log, so the log opens with progress.
+.option klu reltol=2e-3 method=gear noinit
 
 .csparam period_ns={tck_ns}
 .csparam cycles_n={cycles}
-.tran 10p {cycles*tck} 0 1n
+.tran 10p {cycles*tck} 0 0.5n
 
 .control
 save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
@@ -50,13 +48,17 @@ save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 * dout within 1.5 uV, the same errors and settling, and took as long. At the first stop ngspice
 * prints "doAnalyses: Too many iterations without convergence"; it is the stale message of the
 * first Newton attempt at the operating point, which gmin stepping solved, and shows with a
-* stop at 1 ps too. A run that aborts says where it stopped and is not resumed, since a
-* resume would start it again from time 0.
+* stop at 1 ps too (and with noopiter). The log says so before the run starts. A run that
+* aborts says where it stopped and is not resumed, since a resume would start it again from
+* time 0.
 let tck_s = period_ns * 1e-9
 let every = 5
 let done = every
 let t_stop = done * tck_s
 stop when time > $&t_stop
+echo "pattern: $&cycles_n cycles of $&period_ns ns, with a progress line every $&every cycles"
+echo "pattern: ngspice reports each planned progress pause as 'simulation interrupted'"
+echo "pattern: the first pause also repeats 'Too many iterations without convergence' from the operating point, which gmin stepping then solved"
 run
 let t_now = time[length(time) - 1]
 while t_now > t_stop - tck_s / 2 and done < cycles_n
