@@ -26,7 +26,7 @@ generate: setup
 # benches/typical.toml holds the one row that this run stands for, function_typical.
 PATTERN_OUT := build/pattern
 pattern: layout
-	@echo "== pattern bench at tt, 100 MHz (one run, about 20 minutes of one core)"
+	@echo "== pattern bench at tt, 100 MHz (one run, about 25 minutes of one core)"
 	@echo "== progress: tail -f $(PATTERN_OUT)/spec/pattern/tt/run.log"
 	signoff sim benches/typical.toml pattern --corner tt --out $(PATTERN_OUT)
 

@@ -106,9 +106,37 @@ The boost acts between nbl_en rising and falling, and the footers hold the writt
 bitline at ground for the rest of the wordline pulse, so nbl_en must fall before wl_en.
 At code 0 the boost never fires and the write driver is a plain pull-down to ground.
 
-The benches change addr, din, we and code half a cycle before the clk edge. Setup and hold
-times of the input registers were not characterised. wl_en must not rise before 1.2 ns,
-because the address path settles about 1.2 ns after the clock edge at ss, 1.08 V, 125 C.
+The benches change addr, din, we and code half a cycle before the clk edge and hold them
+half a cycle after it. The input registers are static master-slave registers without
+reset, clocked by two phases that one clock buffer and phase generator make for all 24 of
+them. Their timing is taken at the pins, with the predecoder's gates as the load, at every
+corner at -40 and 125 C (register bench, schematic). A negative setup means that the data
+may arrive after the clk edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - Worst
+     - Worst corner
+   * - clk to q
+     - 0.27 ns
+     - 0.42 ns
+     - ss_cold at -40 C
+   * - setup
+     - -0.01 ns
+     - 0.01 ns
+     - ss_cold at -40 C
+   * - hold
+     - 0.10 ns
+     - 0.15 ns
+     - ss_cold at -40 C
+
+The predecoded lines settle 0.77 ns before the buffered wl_en reaches the wordline
+drivers' NAND3 at ss, 1.08 V, 125 C (read bench on the read slice, schematic periphery),
+against the 0.3 ns that the design keeps. The benches raise wl_en 1.2 ns after the clk
+edge, and earlier timings were not run.
 
 Margin screen
 -------------
@@ -164,8 +192,9 @@ At 0.23 ns the far cell flips 158, 170, 181, 195 and 280 ps after its wordline a
 to 3. The whole ladder lies within 20 ps of pulse width, so the tester must place the
 wl_en edges to a few picoseconds, and a code reported by the screen is a relative measure
 of the far word's write strength, not an absolute one. The screen bench runs the
-sequencer on the macro and the far-slice sweep at the same timing. It gives code 4 on the
-macro and code 3 on the far slice, one code apart, which the specification allows.
+sequencer on the macro and the far-slice sweep at the same timing. It gives code 3 on both
+in the CI run of commit 489af11. The macro gave code 4 with the kit registers, so one
+code moves with the clock path's timing, and the specification allows one code.
 
 Measured figures
 ----------------
@@ -222,11 +251,11 @@ Measured figures
      - extracted bitcell, snm on the tile
    * - supply power, alternating writes and reads
      - 600 uW
-     - 373.8 uW (tt)
+     - 338.0 uW (tt)
      - extracted bitcell, power on the macro
    * - weakest passing code of the screen, sequencer against transistors
      - within 1 code
-     - sequencer 4, far slice 3 (ss_cold)
+     - sequencer 3, far slice 3 (ss_cold)
      - extracted bitcell, screen bench (sequencer in d_cosim against the macro, far-slice
        sweep)
    * - model extended write margin against transistors
@@ -248,7 +277,7 @@ Measured figures
      - routed sequencer, flow bench
    * - standby leakage (stretch)
      - 1 uA
-     - 11.1 uA (ff_hot), not met
+     - 10.3 uA (ff_hot), not met
      - extracted bitcell, leak on the macro
 
 Model figures
@@ -347,9 +376,9 @@ code step (about 35 mV) lower.
 Standby leakage
 ---------------
 
-With the clock stopped low, precharge on and every enable low, the macro draws 11.1 uA at
-ff_hot (leak bench on the macro, extracted bitcell). The stretch limit of 1 uA is not met.
-A block-by-block run at the same corner (``make leak-blocks`` on commit 3b35023,
+With the clock stopped low, precharge on and every enable low, the macro draws 10.3 uA at
+ff_hot (leak bench on the macro, extracted bitcell, CI run of commit 489af11). The stretch limit of 1 uA is not met.
+A block-by-block run at the same corner (``make leak-blocks`` on commit 489af11,
 extracted bitcell and schematic blocks) shows where it goes.
 
 .. list-table::
@@ -361,9 +390,12 @@ extracted bitcell and schematic blocks) shows where it goes.
    * - bitcells, holding data
      - 256
      - 4.0
-   * - input registers (kit cells)
+   * - input registers, holding 0
      - 24
-     - 2.8
+     - 0.9
+   * - clock buffer and phase generator, clock low
+     - 1
+     - 0.4
    * - precharge, write drivers and sense amplifiers
      - 16 each
      - 1.6
@@ -373,9 +405,9 @@ extracted bitcell and schematic blocks) shows where it goes.
    * - wordline drivers
      - 16
      - 0.7
-   * - clock, phase and predecode buffers (the rest of the macro total)
+   * - phase and predecode buffers (the rest of the macro total)
      -
-     - about 0.6
+     - about 1.2
 
 Meeting 1 uA would need a power-gated periphery and higher-threshold devices in the
 cells, which this design does not have.

@@ -502,3 +502,58 @@ between cycles, the boost window at ss_cold and the boost power.
      - low
      - The layout notes give the new pitches. The periphery is drawn at them next.
      - none yet
+
+Review after the grid rebalance
+-------------------------------
+
+The rebalanced design was read at review, run at held-out points of the PVT grid and
+from a fresh clone with an empty HOME, and timed in a clean-clone CI run limited to two
+cores. The changed plan was then worked through by a reviewer who saw only the
+specification and the plan (M findings). The rows below are the findings that concern
+the sign-off's cost and the first command. The others (L1 to L6, L9, M1 and M3 to M5:
+the pooled records, the level-driven screen, the boost window with a fighting cell, the
+device scan, the model's failure probability and the passives of the worst-point rows)
+are not closed yet, and come with the write tail and the screen.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - L7
+     - A clean-clone CI run of commit a85e1b9 with an empty HOME, limited to two cores,
+       ended SIGNOFF PASS after 115.0 minutes and 227 CPU minutes, 5 minutes inside CI's
+       limit of 120. The six pattern runs took 126.5 CPU minutes and the 61 margin
+       searches 48.0. The drawn periphery and the one-clock mode would take it over.
+     - high
+     - The 24 kit registers (34 transistors each, with reset and both outputs) are
+       replaced by a master-slave register of the project's own (16 transistors, no
+       reset) on a shared clock phase generator, so the macro falls from 3,408 to 2,980
+       transistors. The margin search takes fewer transients a sample.
+       The 2-core clean-clone run still took 145.2 minutes and 288.4 CPU minutes, so the
+       budget is listed in signoff/pending with what sets it.
+     - 2-core clean-clone CI run of commit 489af11, with the bench times in the README
+   * - L8
+     - ``make pattern`` printed "row clock_150mhz, met" for its 100 MHz run, its run.log
+       opened with about 2,470 lines of operating point, and every progress stop printed
+       "Too many iterations without convergence" and "simulation interrupted", which only
+       a comment in the deck explained.
+     - low
+     - The target runs benches/typical.toml, which holds the tt corner and the
+       function_typical row alone. The deck sets ``noinit``, so the initial solution is
+       not printed, and it echoes what its stops print before the run starts.
+     - ``make pattern`` on a fresh clone of commit 489af11 with an empty HOME, which printed
+       the function_typical row alone (0 bits) and a log that opens with the progress notes
+   * - M2
+     - The one-clock mode adds about 250 devices (7%) to every macro run and self-timed
+       slice rows, which would take the sign-off to about 256 CPU minutes, about 128
+       minutes on two cores.
+     - high
+     - The one-clock mode waits until the pattern run is cheaper, and its devices and rows
+       are counted against the budget of 170 CPU minutes before it is built.
+       Not closed: the sign-off is over the budget before the one-clock mode is added.
+     - 2-core clean-clone CI run of commit 489af11, ci_cpu_budget in signoff/pending

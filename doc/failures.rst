@@ -324,3 +324,29 @@ ss_cold gave no figure. The search's transient at vfoot 0.1625 V (code 0) failed
 operating point after gmin and source stepping, and the same setting failed alone, while
 0.1626 V passed. A 1 Tohm shunt on every node lets that operating point converge, and a
 rerun of all 60 samples with it gave every figure (317.1 and 282.9 mV at mean - 3 sigma).
+
+Pattern run at ff_hot with the new registers
+--------------------------------------------
+
+With the project's own registers in the macro, the pattern run at ff_hot stopped at
+301.6 ns (cycle 31) with "timestep too small" on xpre_drv.net1, the kit buffer in the
+bench that drives pre_n. The other five runs passed. Copies of the ff_hot run with the
+trapezoidal rule stopped at 241.5 ns on xclk_drv.net1, while steps of up to 0.5 ns in
+place of 1 ns, and a run without the progress stops, went through all 65 cycles. The
+bench now takes steps of up to 0.5 ns, and all six pattern runs gave 0 bits with it
+(``signoff sim signoff/gaiter_bitline.toml pattern`` on commit 489af11).
+
+Sign-off within 5 minutes of CI's limit
+---------------------------------------
+
+A clean-clone CI run of commit a85e1b9, limited to two cores with ``taskset -c 0,1``,
+ended SIGNOFF PASS after 115.0 minutes against CI's limit of 120, with 227 CPU minutes
+of simulation. The six pattern runs took 126.5 of them (20.3 to 22.1 minutes each) and
+the 61 margin searches 48.0, the screen 17.8, the read slice 14.7, the model 7.0 and the
+power run 3.7. Each pattern run spent 92% of its time evaluating PSP devices, and a
+quarter of the macro's devices were the 24 kit registers. The registers are now the
+project's own (16 transistors against 34) and the margin search takes fewer transients a
+sample. The clean-clone run of commit 489af11 on the same two cores still took 145.2
+minutes and 288.4 CPU minutes on another machine, over CI's limit. Its pattern runs
+were 6% faster than the old ones side by side, and its screen run 10% slower. The miss
+is listed in signoff/pending.

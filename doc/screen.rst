@@ -220,7 +220,8 @@ Screen on transistors
 Run the screen at the tester timing given in the datasheet, in which the boost fires 0.2 ns
 before a 0.23 ns wordline pulse. At the normal timing the far word writes at code 0
 at the slow corner, so every die would report code 0. At the screen timing the far
-slice reports code 3 and the sequencer on the macro code 4 at ss_cold (screen bench),
+slice and the sequencer on the macro both report code 3 at ss_cold (screen bench, CI run
+of commit 489af11; the macro gave code 4 with the kit registers),
 and the whole code ladder lies within 20 ps of pulse width (see the datasheet).
 
 The screen bench (gaiter/screen.py, the command bench screen) checks the sequencer

@@ -8,7 +8,7 @@ Every circuit is hand-written SPICE on the kit's sg13_lv devices and simulated i
           clk addr[3:0] din[15:0] we code[2:0]        pre_n wl_en sa_en nbl_en
             |      |       |       |     |               |     |     |     |
    +--------v------v-------v-------v-----v-------+       |     |     |     |
-   | input registers and predecoder (kit cells)  |<------+-----+-----+-----+
+   | input registers, predecoder, phase buffers  |<------+-----+-----+-----+
    +----+------------------------------+---------+
         | 4 + 4 predecoded lines       | d, we_en, fire, sense, code
    +----v----------+   wl[15:0]   +----v---------------------------------+
@@ -30,7 +30,7 @@ Two commands cover the design. Both set up build/venv and draw the layout first.
 make pattern
 ```
 
-runs the checkerboard and its inverse, in march order, on the whole macro at the typical corner at 100 MHz, one run of 65 cycles (about 20 minutes of one core). It prints its cycles done into the run's run.log as it goes (the command echoes the path) and ends with the row's verdict.
+runs the checkerboard and its inverse, in march order, on the whole macro at the typical corner at 100 MHz, one run of 65 cycles (25.8 minutes of one core beside a CI run). It prints its cycles done into the run's run.log as it goes (the command echoes the path) and ends with the verdict of its one row, function_typical. ngspice writes "simulation interrupted" at each progress line, and the first one also repeats a convergence message from the operating point; the log says so before the run starts.
 
 ```
 make check
@@ -54,7 +54,7 @@ To run one bench at one corner while you work, use `make bench BENCH=write CORNE
 
 ## Results
 
-Each figure is the worst over the corners, temperatures and samples of its row, as `signoff run` printed it in the clean-clone CI run of commit 781829e on 6 cores (taskset -c 2-7), which ended SIGNOFF PASS on the bitcell and gaiter_array configurations and passed 21 of the 22 rows of gaiter_bitline. The 22nd, nbl_headroom, gave no value for 2 of its 60 samples, whose margin search stopped at a failed operating point. Commit 3b35023 adds a 1 Tohm shunt on every node of that search, and a verification run of the same 60 samples on it (`signoff sim signoff/gaiter_bitline.toml ewm --corner ss_cold,sf_cold --samples 30`) gave a figure for every sample; its figures stand in the nbl_headroom row below. Later commits change only documents. In every bench the bitcell is the extracted tile (capacitance only) and the rest of the circuit is the schematic, which signoff labels "schematic". The run column names the bench and the corner of the worst value.
+Each figure is the worst over the corners, temperatures and samples of its row, as `signoff run` printed it in the clean-clone CI run of commit 489af11 on 2 cores (`taskset -c 0,1`, empty HOME), which ended SIGNOFF PASS on the bitcell, gaiter_array and gaiter_bitline configurations. Later commits change only documents, signoff/pending and the Makefile's progress message. In every bench the bitcell is the extracted tile (capacitance only) and the rest of the circuit is the schematic, which signoff labels "schematic". The run column names the bench and the corner of the worst value.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -62,14 +62,14 @@ Each figure is the worst over the corners, temperatures and samples of its row, 
 | function, at every corner | 0 bits | 0 bits | pattern, all five corners |
 | read_access, far word and bit | at most 4.5 ns | 3.38 ns | read (read slice), ss_cold at -40 C |
 | write_far, default code 6 | at most 3.0 ns | 0.33 ns | write (far slice), sf_cold at 125 C |
-| nbl_headroom, mean - 3 sigma of 30 samples | at least 80 mV | 282.9 mV (sf_cold), 317.1 mV (ss_cold) | ewm (far slice), verification run of 3b35023 |
+| nbl_headroom, mean - 3 sigma of 30 samples | at least 80 mV | 282.9 mV | ewm (far slice), sf_cold |
 | nbl_floor, code 7 | at least -350 mV | -248.5 mV | nbl (far slice), ff_hot |
 | nbl_disturb, code 7 | at most 150 mV | 9.1 mV | nbl (far slice), ff_hot |
 | rsnm at 1.08 V, mean - 3 sigma of 30 samples | at least 100 mV | 175.6 mV | snm, fs_hot |
-| power, alternating writes and reads at 100 MHz | at most 600 uW | 373.8 uW | power, tt |
-| standby_leakage (stretch) | at most 1 uA | 11.1 uA, not met | leak, ff_hot |
+| power, alternating writes and reads at 100 MHz | at most 600 uW | 338.0 uW | power, tt |
+| standby_leakage (stretch) | at most 1 uA | 10.3 uA, not met | leak, ff_hot |
 | clock_150mhz (stretch) | 0 bits | 0 bits | pattern, ss_cold at 6.667 ns |
-| screen_code, sequencer against transistors | at most 1 code | 1 code (sequencer 4, transistors 3) | screen, ss_cold |
+| screen_code, sequencer against transistors | at most 1 code | 0 codes (sequencer 3, transistors 3) | screen, ss_cold |
 | model_ewm, model against transistors | at most 40 mV | 9.3 mV | model, ff_hot |
 | logic_bench and logic_reset | 0 and 0 | 0 and 0 | logic (RTL and behavioural model in Icarus) |
 | flow_routed, flow_setup, flow_hold | 0, at least 0 ns, at least 0 ns | 0, 3.22 ns, 0.12 ns | flow (sequencer through the OpenROAD flow) |
@@ -77,16 +77,20 @@ Each figure is the worst over the corners, temperatures and samples of its row, 
 | array area (drawn block) | at most 3040 um2 | 2161.8 um2 | gaiter_array configuration, layout |
 | array bitline capacitance, bl15 with 16 cells | at most 25 fF | 10.2 fF | array bench, extracted array |
 
-The project's own rows hold the extreme points of the PVT grid, which the crossings found (doc/crossings.rst, every process corner at 1.08 and 1.32 V and at -40 and 125 C, nominal):
+The project's own rows hold the extreme points of the PVT grid, which the crossings found (doc/crossings.rst, every process corner at 1.08 and 1.32 V and at -40 and 125 C, nominal), and the input register's timing and the address path's slack:
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| headroom_worst_point, nominal | at least 80 mV | 289.1 mV | ewm, sf_cold at 1.32 V and 125 C |
+| headroom_worst_point, nominal | at least 80 mV | 295.5 mV | ewm, sf_cold at 1.32 V and 125 C |
 | write_far_worst_point | at most 3.0 ns | 0.40 ns | write, sf_cold at 1.32 V and 125 C |
 | device_voltage, code 7, the kit's 1.6 V rating | at most 1600 mV | 1586.1 mV | nbl, ff_hot at -40 C |
 | nbl_floor_cold, code 7 | at least -350 mV | -255.4 mV | nbl, ff_hot at -40 C |
 | written_bitline_end, code 7 | at most 0 mV | -2.5 mV | nbl, ff_hot |
 | model_level, code 6 | at most 30 mV | 6.6 mV | model, ss_cold |
+| register_clk_q, clk pin to q | at most 0.6 ns | 0.42 ns | register, ss_cold at -40 C |
+| register_setup, at the pins | -0.5 to 0.5 ns | -0.01 to 0.01 ns | register, every corner |
+| register_hold, at the pins | at most 0.5 ns | 0.15 ns | register, ss_cold at -40 C |
+| address_slack, predecoded lines settled before wl_b rises | at least 0.3 ns | 0.77 ns | read (read slice), ss_cold at 125 C |
 
 The 30-sample records at the grid's worst points (`make records`, commit 84ffd14) give a headroom of 176.6 mV at mean - 3 sigma at sf, 1.32 V, 125 C (290.6 mV mean, 38.0 mV sigma), and a read SNM of 175.6 mV at fs, 1.08 V, 125 C. The cell (pull-up 0.37/0.13 um, pass gate 0.15/0.20 um, pull-down 0.40/0.13 um) was chosen from a trade table over the whole grid in the sizing notes. The open items (the screen's resolution at ss_cold, the bitline end level with a fighting cell, the leakage stretch row and the CPU budget) are in signoff/pending and the datasheet's known limitations.
 ## Planted faults
@@ -106,37 +110,42 @@ The project needs `signoff`, the project's sign-off command, installed on the ma
 
 ## Bench times
 
-Each time is the wall time of one run on one core in the clean-clone CI run of commit 781829e limited to 2 cores (`taskset -c 0,1`), while a second CI run, the crossings and the plots ran on the other 6 cores of the machine, so every run shared the memory bandwidth and is slower than it would be alone. Each time-out is at least three times the run it bounds (`minutes = 90` on the pattern bench, 60 on the screen bench, 10 on the model and flow benches, signoff's default of 30 minutes on the others).
+Each time is the wall time of one run on one core in the clean-clone CI run of commit 489af11, limited to 2 cores (`taskset -c 0,1`) with an empty HOME. Other runs used the machine's other cores during it: the before-and-after pattern runs below for its first 28 minutes, and two screen runs from its 108th minute to its end, so the runs of those periods shared the memory bandwidth and are slower than they would be alone. Each time-out is at least three times the run it bounds (`minutes = 90` on the pattern bench, 60 on the screen bench, 10 on the model and flow benches, signoff's default of 30 minutes on the others).
 
 | Bench | Netlist | Runs | One run | Sum | Time-out |
 |---|---|---|---|---|---|
-| pattern | macro, 65 cycles in march order | 6 | 19.4 to 26.4 min | 141.5 min | 90 min |
-| ewm | far slice, bisection of 6 to 8 transients and the default-code run | 61 | 0.3 to 1.2 min | 35.0 min | 30 min |
-| screen | macro with the sequencer in d_cosim, stopping at screen_done, and the far-slice code sweep | 1 | 15.9 min | 15.9 min | 60 min |
-| read | read slice, 9 cycles | 10 | 1.2 to 1.5 min | 13.3 min | 30 min |
-| model | block runs, 48-cell mismatch runs, the far-slice margin search and the default-code level | 5 | 1.0 to 1.3 min | 5.6 min | 10 min |
-| power | macro, 9 cycles | 1 | 3.3 min | 3.3 min | 30 min |
-| flow | sequencer through the OpenROAD flow on one core | 1 | 1.5 min | 1.5 min | 10 min |
-| write | far slice | 11 | 7 to 10 s | 1.5 min | 30 min |
-| array, snm on the tile, DRC, LVS, faults | drawn blocks | | | about 3 min | |
-| snm | bitcell | 120 | 1 to 4 s | 1.2 min | 30 min |
-| nbl | far slice | 3 | 11 to 13 s | 0.6 min | 30 min |
-| leak | macro, idle | 1 | 34 s | 0.6 min | 30 min |
-| logic | Icarus, screen testbench and reset test | 1 | 0.4 s | 0 min | 30 min |
+| pattern | macro, 65 cycles in march order | 6 | 22.3 to 25.6 min | 144.6 min | 90 min |
+| ewm | far slice, bisection of 6 to 7 transients and the default-code run | 61 | 0.7 to 1.4 min | 62.3 min | 30 min |
+| screen | macro with the sequencer in d_cosim, stopping at screen_done, and the far-slice code sweep | 1 | 26.2 min | 26.2 min | 60 min |
+| read | read slice, 9 cycles | 10 | 1.7 to 2.0 min | 18.7 min | 30 min |
+| model | block runs, 48-cell mismatch runs, the far-slice margin search and the default-code level | 5 | 1.8 to 2.1 min | 9.4 min | 10 min |
+| power | macro, 9 cycles | 1 | 5.5 min | 5.5 min | 30 min |
+| register | one register with its predecoder load, setup and hold searches | 10 | 0.5 to 0.8 min | 6.2 min | 30 min |
+| write | far slice | 11 | 16 to 20 s | 3.2 min | 30 min |
+| flow | sequencer through the OpenROAD flow on one core | 1 | 2.3 min | 2.3 min | 10 min |
+| nbl | far slice | 3 | 22 to 24 s | 1.1 min | 30 min |
+| snm | bitcell | 60 | 1 s | 0.9 min | 30 min |
+| leak | macro, idle | 1 | 54 s | 0.9 min | 30 min |
+| logic | Icarus, screen testbench and reset test | 1 | 1 s | 0 min | 30 min |
 
-The benches add up to about 221 CPU minutes, against the budget of 170 that leaves room for the drawn periphery. That run took 112.6 minutes (6756 s) on 2 cores, within CI's limit of 120 minutes but over the 95-minute budget, so the budget stays unmet and is listed in signoff/pending. It ended SIGNOFF PASS on the bitcell and gaiter_array configurations and SIGNOFF FAIL on gaiter_bitline, only because two margin-search samples stopped at their operating point (fixed in commit 3b35023, see Results). The 6-core run of the same commit took 77.6 minutes (4653 s), with its six pattern runs at 48 to 51 minutes each beside the crossings and plots. The six pattern runs set the time. These were tried:
+The whole CI run took 145.2 minutes on 2 cores and 288.4 CPU minutes (user and system time of .ci/run, with the unit tests, layout, DRC, LVS and faults), and ended SIGNOFF PASS on all three configurations. That is over CI's limit of 120 minutes as well as the budgets of 95 minutes and 170 CPU minutes, so ci_cpu_budget stays in signoff/pending. The same sign-off took 115.0 minutes and 227 CPU minutes on commit a85e1b9 in an earlier clean-clone run on another machine, and every bench here ran 14 to 49% longer than there (pattern 144.6 against 126.5 CPU minutes, margin searches 63.5 against 48.0, screen 26.2 against 17.8), partly because of the runs beside it and partly because the screen run is slower with the new registers.
 
-- A relative tolerance of 3e-3 in the pattern bench stopped the tt run at 31.6 ns with "Timestep too small", twice, so 2e-3 stays (see the failure notes). trtol 20 had stopped two whole runs in an earlier release.
-- The screen run fell from 22 to 16 minutes, because the sequencer now stops at code 3 instead of code 1.
-- The new rows at the grid's worst points are nominal and name one corner each (about 1 CPU minute together). Their 30-sample records run outside CI (`make records`).
-- What would cut it further: fewer devices in the macro (the 24 kit registers are 816 of its devices), or a shorter pattern (the specification asks for the checkerboard and its inverse, which the 65 cycles are).
+These changes were made to cut it:
+
+- The 24 input registers are the project's own, a static master-slave register of 16 transistors without reset on two clock phases that one phase generator makes, in place of the kit's sg13g2_dfrbp_1 of 34. The macro falls from 3,408 to 2,980 transistors (`python3 tools/count_devices.py`, kit cells expanded, the 128 cap_cmim units not counted). Side by side on one core each, beside this CI run, the tt pattern run took 27.4 minutes on commit a85e1b9 and 25.8 minutes from a fresh clone of 489af11 (`make pattern`), 6% less. The fewer devices save more than that, but the pattern bench now takes steps of at most 0.5 ns, since 1 ns stopped the ff_hot run (see the failure notes).
+- The margin search starts from a bracket half as wide on the old search's knobs. On the sign-off's 30 samples at ss_cold it took 7.87 transients a sample against 8.87, and gave every margin of the old search to 0.01 mV. A step guided by the far cell's low node was tried and dropped, because the unwritten low node stays at 0.84 to 0.92 V until the level is within about 4 mV of the threshold, so it gives no slope before the bisection has closed.
+- Side by side beside this run, the screen took 25.0 minutes on commit a85e1b9 and 27.5 minutes on 489af11, 10% more, so the new registers slow the screen run down; the cause was not found.
+
+The six pattern runs set the time, at about half of it, then the 61 margin searches and the screen. What would cut it next: the pattern run's time step, if another cure is found for the ff_hot stop at 1 ns (a run without the progress stops went through at 1 ns); a cheaper PSP evaluation (92% of a pattern run is device evaluation, and bypass does nothing for OSDI devices); and margin searches whose bracket follows each corner's nominal margin rather than one bracket for both cold corners.
+
 ## Files
 
 | Path | Contents |
 |---|---|
 | cells/ | leaf cells, one subcircuit a file |
 | macro/ | the whole macro and the read slice (generated by tools/make_macro.py), the far slice, the array netlist (generated by layout/array.py) and the wire estimates |
-| benches/ | ngspice decks, one a bench, and their generated stimulus |
+| benches/ | ngspice decks, one a bench, their generated stimulus, the macro's cells and benches (macro.toml, which the sign-off configuration includes) and the typical-corner configuration that `make pattern` runs (typical.toml) |
+| tools/ | the macro netlist generator, the crossings, the datasheet plots, the sizing tables and the device count (count_devices.py) |
 | gaiter/ | stimulus sequences, measurement code, and the logic and screen benches' commands |
 | rtl/ | the margin-screen sequencer and the behavioural model of the macro |
 | model/ | the numpy and scipy model, its block decks and the records generator |
