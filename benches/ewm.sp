@@ -131,16 +131,12 @@ while done = 0
   let knob = (knob_pass + knob_fail) / 2
   if count ge stage_end
     * reach on past an end that every try fell short of, or else simulate that end
+    let reached = 0
     if seen_pass = 0
       if knob_strong gt far_strong
         let knob_strong = far_strong
         let knob_pass = far_strong
-        let span = abs(knob_fail - knob_pass)
-        while span gt knob_gap + 1e-9
-          let span = span / 2
-          let stage_end = stage_end + 1
-        end
-        let knob = (knob_pass + knob_fail) / 2
+        let reached = 1
       else
         let knob = knob_strong
       end
@@ -149,15 +145,18 @@ while done = 0
       if knob_weak lt far_weak
         let knob_weak = far_weak
         let knob_fail = far_weak
-        let span = abs(knob_fail - knob_pass)
-        while span gt knob_gap + 1e-9
-          let span = span / 2
-          let stage_end = stage_end + 1
-        end
-        let knob = (knob_pass + knob_fail) / 2
+        let reached = 1
       else
         let knob = knob_weak
       end
+    end
+    if reached
+      let span = abs(knob_fail - knob_pass)
+      while span gt knob_gap + 1e-9
+        let span = span / 2
+        let stage_end = stage_end + 1
+      end
+      let knob = (knob_pass + knob_fail) / 2
     end
   end
 

@@ -109,11 +109,13 @@ def address_slacks(times, enable, lines, period_ns, vdd, cycles):
     """
     if lines.ndim != 2 or lines.shape[1] != len(LINES):
         raise ReadError(f"{len(LINES)} predecoded lines are needed")
+    enable_rises = [time for time, direction in crossings(times, enable, vdd / 2) if direction > 0]
+    line_edges = [[time for time, _ in crossings(times, lines[:, line], vdd / 2)] for line in range(len(LINES))]
     found = []
     before = None
     for index, cycle in enumerate(cycles):
         start, end = index * period_ns * 1e-9, (index + 1) * period_ns * 1e-9
-        rises = [time for time, direction in crossings(times, enable, vdd / 2) if direction > 0 and start <= time < end]
+        rises = [time for time in enable_rises if start <= time < end]
         if len(rises) != 1:
             raise ReadError(f"cycle {index}: {len(rises)} rises of wl_b, not one")
         rise = rises[0]
@@ -124,7 +126,7 @@ def address_slacks(times, enable, lines, period_ns, vdd, cycles):
                 raise ReadError(f"cycle {index}: {name} is at {level:.3f} V when wl_b rises, so row {cycle.address} is not selected alone")
         settled = start
         for line, name in enumerate(LINES):
-            moved = [time for time, _ in crossings(times, lines[:, line], vdd / 2) if start <= time <= rise]
+            moved = [time for time in line_edges[line] if start <= time <= rise]
             if before is not None and (line in chosen) != (line in before) and not moved:
                 raise ReadError(f"cycle {index}: {name} makes no edge before wl_b rises, though the address moved it")
             settled = max([settled, *moved])

@@ -2,16 +2,15 @@
 
 import pathlib
 import re
-import shutil
-import subprocess
 
 import pytest
+
+from control_deck import NUMBER, control_block, deck_parameters, deck_value, printed, run_ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "ewm.sp"
 STAND_INS = {name: ROOT / "tests" / "cases" / f"{name}.spice" for name in ("ewm_standin", "ewm_dip_standin")}
 CLOSURE_MV = 5.0
-NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 WIDE = {"bracket_strong": -1, "bracket_weak": 1}
 
 # Tries of a closed search on a stand-in, without the default-code run: the default bracket
@@ -21,51 +20,16 @@ WIDE = {"bracket_strong": -1, "bracket_weak": 1}
 MOST_TRIES = {"own": 6, "wide": 8, "reach": 12}
 
 
-def control_block():
-    found = re.findall(r"^\.control\b.*?^\.endc\b[^\n]*", DECK.read_text(), re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    assert len(found) == 1, f"{DECK.name} holds {len(found)} .control blocks, not one"
-    return found[0]
-
-
-def deck_parameters(**values):
-    """The deck's own .param and .csparam lines, with some values set as a row's at would."""
-    lines = []
-    for line in DECK.read_text().splitlines():
-        if not re.match(r"\.(cs)?param\s", line, re.IGNORECASE):
-            continue
-        name = re.match(r"\.param\s+(\w+)\s*=", line, re.IGNORECASE)
-        if name and name.group(1) in values:
-            line = f".param {name.group(1)}={values[name.group(1)]}"
-        lines.append(line)
-    return lines
-
-
-def deck_value(name):
-    found = re.findall(rf"^\.param\s+{name}\s*=\s*({NUMBER})\s*$", DECK.read_text(), re.MULTILINE | re.IGNORECASE)
-    assert len(found) == 1, f"{DECK.name} sets {name} {len(found)} times"
-    return float(found[0])
-
-
 def stand_in_level(knob):
     """Both stand-ins' bitline level at a knob setting: vbst = -knob x 1.45 V below 0, vfoot = knob x 0.4 V above."""
     return knob * 0.4 if knob > 0 else -0.3 * (-knob * 1.45)
 
 
 def search(folder, stand_in, threshold, bracket):
-    """ngspice in batch mode on one thread on the stand-in, the threshold and the deck's control block; its output."""
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH; this test needs it"
-    control = control_block().replace(".control", ".control\nset num_threads=1", 1)
-    deck = folder / "deck.sp"
-    deck.write_text("\n".join([stand_in.read_text(), f".param threshold={threshold}", *deck_parameters(**bracket),
-                               control, ".end", ""]))
-    done = subprocess.run([ngspice, "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=20,
-                          env={"PATH": "/usr/bin:/bin", "OMP_NUM_THREADS": "1", "HOME": str(folder)})
-    return done.stdout + done.stderr
-
-
-def printed(text, name):
-    return [float(value) for value in re.findall(rf"^\s*{name}\s*=\s*({NUMBER})\s*$", text, re.MULTILINE)]
+    """The deck's control block on the stand-in and the threshold; ngspice's output."""
+    text = "\n".join([stand_in.read_text(), f".param threshold={threshold}", *deck_parameters(DECK, **bracket),
+                      control_block(DECK), ".end", ""])
+    return run_ngspice(folder, text, 20)
 
 
 def steps(text):
@@ -78,8 +42,8 @@ def steps(text):
 def cases():
     """Thresholds 10%, 37% and 90% of the way across the deck's bracket, past each end of it within the reach,
     and on both sides of ground in the wide bracket."""
-    strong, weak = stand_in_level(deck_value("bracket_strong")), stand_in_level(deck_value("bracket_weak"))
-    far_strong, far_weak = stand_in_level(deck_value("reach_strong")), stand_in_level(deck_value("reach_weak"))
+    strong, weak = stand_in_level(deck_value(DECK, "bracket_strong")), stand_in_level(deck_value(DECK, "bracket_weak"))
+    far_strong, far_weak = stand_in_level(deck_value(DECK, "reach_strong")), stand_in_level(deck_value(DECK, "reach_weak"))
     wide_strong, wide_weak = stand_in_level(WIDE["bracket_strong"]), stand_in_level(WIDE["bracket_weak"])
     found = []
     for stand_in in STAND_INS:
@@ -103,8 +67,8 @@ def test_search_closes_within_its_tries(tmp_path, stand_in, threshold, bracket):
     assert 1000 * threshold - CLOSURE_MV - 1e-3 <= margins[0] < 1000 * threshold, (margins, threshold)
     assert len(knobs) <= MOST_TRIES[bracket], knobs
     # every try lies inside the deck's bracket, and none repeats
-    ends = {"own": (deck_value("bracket_strong"), deck_value("bracket_weak")),
-            "reach": (deck_value("reach_strong"), deck_value("reach_weak")),
+    ends = {"own": (deck_value(DECK, "bracket_strong"), deck_value(DECK, "bracket_weak")),
+            "reach": (deck_value(DECK, "reach_strong"), deck_value(DECK, "reach_weak")),
             "wide": (WIDE["bracket_strong"], WIDE["bracket_weak"])}[bracket]
     assert all(min(ends) <= knob <= max(ends) for knob in knobs), knobs
     assert len(set(knobs)) == len(knobs), knobs
@@ -114,12 +78,12 @@ def test_search_closes_within_its_tries(tmp_path, stand_in, threshold, bracket):
 def test_the_reach_end_is_simulated_when_every_try_falls_on_one_side(tmp_path, stand_in):
     """A threshold just above the reach: every try writes, past the bracket too, and so does the reach's weak end,
     tried last."""
-    far_weak = deck_value("reach_weak")
+    far_weak = deck_value(DECK, "reach_weak")
     text = search(tmp_path, STAND_INS[stand_in], round(stand_in_level(far_weak) + 0.002, 4), {})
     knobs = steps(text)
     print(f"{stand_in}: {len(knobs)} tries, the last at the reach's weak end {far_weak}")
     assert knobs[-1] == pytest.approx(far_weak), knobs
-    assert sum(knob > deck_value("bracket_weak") for knob in knobs) > 1, knobs
-    assert len(knobs) <= deck_value("search_tries"), knobs
+    assert sum(knob > deck_value(DECK, "bracket_weak") for knob in knobs) > 1, knobs
+    assert len(knobs) <= deck_value(DECK, "search_tries"), knobs
     assert "no bracket: the far cell is written at the weakest setting" in text
     assert "no figure" in text and not printed(text, "margin_mv")

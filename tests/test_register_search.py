@@ -1,72 +1,28 @@
 """Known-answer test of the setup and hold searches written in benches/register.sp's .control block"""
 
 import pathlib
-import re
-import shutil
-import subprocess
 
 import pytest
+
+from control_deck import control_block, deck_parameters, deck_value, printed, run_ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "register.sp"
 STAND_IN = ROOT / "tests" / "cases" / "register_standin.spice"
 CLOSURE_NS = 0.005
 CLOCK_TO_Q_NS = 0.3
-NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
-
-
-def control_block(deck):
-    """The deck's .control block, from .control to .endc, as it stands now."""
-    found = re.findall(r"^\.control\b.*?^\.endc\b[^\n]*", deck.read_text(), re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    assert len(found) == 1, f"{deck.name} holds {len(found)} .control blocks, not one"
-    return found[0]
-
-
-def deck_parameters(deck, **values):
-    """The deck's own .param and .csparam lines, which the control block reads, with some values set in ns."""
-    lines = []
-    for line in deck.read_text().splitlines():
-        if not re.match(r"\.(cs)?param\s", line, re.IGNORECASE):
-            continue
-        name = re.match(r"\.param\s+(\w+)\s*=", line, re.IGNORECASE)
-        if name and name.group(1) in values:
-            line = f".param {name.group(1)}={values[name.group(1)]}n"
-        lines.append(line)
-    return lines
-
-
-def deck_value(name):
-    found = re.findall(rf"^\.param\s+{name}\s*=\s*({NUMBER})n\s*$", DECK.read_text(), re.MULTILINE | re.IGNORECASE)
-    assert len(found) == 1, f"{DECK.name} sets {name} {len(found)} times"
-    return float(found[0])
-
-
-def run_ngspice(folder, text):
-    """ngspice in batch mode on one thread; its whole output."""
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH; this test needs it"
-    deck = folder / "deck.sp"
-    deck.write_text(text)
-    done = subprocess.run([ngspice, "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=60,
-                          env={"PATH": "/usr/bin:/bin", "OMP_NUM_THREADS": "1", "HOME": str(folder)})
-    return done.stdout + done.stderr
 
 
 def search(folder, setup_ns, hold_ns, window=None):
     """The register bench's searches on the stand-in that needs setup_ns and hold_ns at the pins."""
-    control = control_block(DECK).replace(".control", ".control\nset num_threads=1", 1)
     text = "\n".join([STAND_IN.read_text(), f".param setup_thr={setup_ns}n", f".param hold_thr={hold_ns}n",
-                      *deck_parameters(DECK, **(window or {})), control, ".end", ""])
-    return run_ngspice(folder, text)
-
-
-def printed(text, name):
-    return [float(value) for value in re.findall(rf"^\s*{name}\s*=\s*({NUMBER})\s*$", text, re.MULTILINE)]
+                      *deck_parameters(DECK, "n", **(window or {})), control_block(DECK), ".end", ""])
+    return run_ngspice(folder, text, 60)
 
 
 def inside_window(value):
     """True where a threshold lies inside the deck's own search window, with a margin of two closures."""
-    return deck_value("window_late") + 2 * CLOSURE_NS < value < deck_value("window_early") - 2 * CLOSURE_NS
+    return deck_value(DECK, "window_late", "n") + 2 * CLOSURE_NS < value < deck_value(DECK, "window_early", "n") - 2 * CLOSURE_NS
 
 
 # thresholds above zero, and each of setup and hold below zero, as the clock's insertion delay

@@ -22,19 +22,19 @@ def bus(name, width):
     return " ".join(f"{name}{index}" for index in range(width))
 
 
-def clock_phases(vss="vss"):
+def clock_phases():
     """The clock buffer and the two clock phases that every register takes, with their wires."""
     return [
         "* clock buffer and phase generator, shared by the 24 registers",
         "* ck_n carries 24 x 2.35 um of register gate, the ck inverter's 15 um and its wire (about",
         "* 90 fF), and ck 24 x 1.55 um and its wire (about 65 fF). The second inverter is the skew",
         "* between the phases, 60 to 80 ps at ss_cold.",
-        f"xclk_buf clk_b clk vdd {vss} sg13g2_buf_8",
-        f"xck_n_gen ck_n clk_b vdd {vss} sg13g2_inv_16",
-        f"xck_gen ck ck_n vdd {vss} sg13g2_inv_8",
+        "xclk_buf clk_b clk vdd vss sg13g2_buf_8",
+        "xck_n_gen ck_n clk_b vdd vss sg13g2_inv_16",
+        "xck_gen ck ck_n vdd vss sg13g2_inv_8",
         "* clock lines along the 16 data registers at the column pitch and the 8 beside the",
         "* predecoder, about 80 um of Metal2 each",
-        *(f"cwire_{net} {net} {vss} {CLOCK_WIRE}" for net in ("ck", "ck_n")),
+        *(f"cwire_{net} {net} vss {CLOCK_WIRE}" for net in ("ck", "ck_n")),
     ]
 
 
