@@ -54,7 +54,7 @@ To run one bench at one corner while you work, use `make bench BENCH=write CORNE
 
 ## Results
 
-Each figure is the worst over the corners, temperatures and samples of its row, as `signoff run` printed it in the clean-clone CI run of commit 489af11 on 2 cores (`taskset -c 0,1`, empty HOME), which ended SIGNOFF PASS on the bitcell, gaiter_array and gaiter_bitline configurations. Later commits change only documents, signoff/pending and the Makefile's progress message. In every bench the bitcell is the extracted tile (capacitance only) and the rest of the circuit is the schematic, which signoff labels "schematic". The run column names the bench and the corner of the worst value.
+Each figure is the worst over the corners, temperatures and samples of its row, as `signoff run` printed it in the clean-clone CI run of commit 489af11 on 2 cores (`taskset -c 0,1`, empty HOME), which ended SIGNOFF PASS on the bitcell, gaiter_array and gaiter_bitline configurations. Later commits change documents, signoff/pending and the Makefile's progress message, and tidy the margin search's halving count, the address-slack measurement and the unit tests without a change of behaviour at the sign-off's settings; the unit tests passed on them, and the sign-off was not rerun. In every bench the bitcell is the extracted tile (capacitance only) and the rest of the circuit is the schematic, which signoff labels "schematic". The run column names the bench and the corner of the worst value.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
