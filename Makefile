@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup generate pattern bench test check tables plots clean records
+.PHONY: setup generate pattern bench test check tables plots clean records nodeset
 
 # Python environment
 $(VENV)/done: requirements.txt
@@ -52,6 +52,12 @@ check: test layout rules
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# The far slice's operating-point guess, from the ewm bench's nominal run at tt
+# Run it after a change to the far slice's netlist; benches/ewm.sp includes the guess.
+nodeset: layout
+	signoff sim $(CONFIG) ewm --corner tt --samples 0 --out build/nodeset
+	$(PYTHON) tools/make_nodeset.py build/nodeset/spec/ewm
 
 tables: setup
 	$(PYTHON) tools/sizing_tables.py

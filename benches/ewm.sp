@@ -4,6 +4,9 @@ Extended write margin and NBL headroom
 .include design.spice
 .include phases.spice
 .include ../macro/far_slice.spice
+* operating-point guess, made by tools/make_nodeset.py: each try's operating point converges
+* in a few iterations, where gmin stepping took about 350, a third of the try's time
+.include ../macro/far_slice_nodeset.spice
 
 * supplies, the bank's two pins set by the search below
 vdd vdd 0 {vdd}
