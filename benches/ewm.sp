@@ -5,7 +5,9 @@ Extended write margin and NBL headroom
 .include phases.spice
 .include ../macro/far_slice.spice
 * operating-point guess, made by tools/make_nodeset.py: each try's operating point converges
-* in a few iterations, where gmin stepping took about 350, a third of the try's time
+* in a few iterations, where gmin stepping took about 350, a third of the try's time.
+* It also starts the far row's other cells holding 1 and the sense amplifier's latch holding
+* a read 0, which gmin stepping left at their metastable points.
 .include ../macro/far_slice_nodeset.spice
 
 * supplies, the bank's two pins set by the search below

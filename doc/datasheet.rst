@@ -237,8 +237,8 @@ Measured figures
      - extracted bitcell, nbl on the far slice
    * - NBL headroom, 30 samples
      - 80 mV (mean - 3 sigma)
-     - 317.1 mV (ss_cold), 282.9 mV (sf_cold)
-     - extracted bitcell, ewm on the far slice, verification run of commit 3b35023 (see
+     - 320.4 mV (ss_cold), 282.5 mV (sf_cold)
+     - extracted bitcell, ewm on the far slice, clean-clone CI run of commit 367ab90 (see
        the README)
    * - NBL headroom at sf, 1.32 V, 125 C
      - 80 mV

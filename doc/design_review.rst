@@ -533,10 +533,14 @@ are not closed yet, and come with the write tail and the screen.
      - The 24 kit registers (34 transistors each, with reset and both outputs) are
        replaced by a master-slave register of the project's own (16 transistors, no
        reset) on a shared clock phase generator, so the macro falls from 3,408 to 2,980
-       transistors. The margin search takes fewer transients a sample.
-       The 2-core clean-clone run still took 145.2 minutes and 288.4 CPU minutes, so the
-       budget is listed in signoff/pending with what sets it.
-     - 2-core clean-clone CI run of commit 489af11, with the bench times in the README
+       transistors. The margin search takes fewer transients a sample, and each try
+       starts from an operating-point guess of the far slice, which cut the searches by
+       16%. The 2-core clean-clone run, alone on the machine, still took 141.0 minutes and
+       280.0 CPU minutes, so the budget is listed in signoff/pending with what sets it:
+       the six pattern runs take 145.7 CPU minutes, and the solver settings tried on them
+       either stopped a corner or saved 5% or less. Not closed.
+     - 2-core clean-clone CI runs of commits 489af11 and 367ab90, with the bench times in
+       the README
    * - L8
      - ``make pattern`` printed "row clock_150mhz, met" for its 100 MHz run, its run.log
        opened with about 2,470 lines of operating point, and every progress stop printed
@@ -555,5 +559,6 @@ are not closed yet, and come with the write tail and the screen.
      - high
      - The one-clock mode waits until the pattern run is cheaper, and its devices and rows
        are counted against the budget of 170 CPU minutes before it is built.
-       Not closed: the sign-off is over the budget before the one-clock mode is added.
-     - 2-core clean-clone CI run of commit 489af11, ci_cpu_budget in signoff/pending
+       Not closed: the sign-off is over the budget before the one-clock mode is added
+       (141.0 minutes and 280.0 CPU minutes on commit 367ab90).
+     - 2-core clean-clone CI run of commit 367ab90, ci_cpu_budget in signoff/pending

@@ -348,5 +348,44 @@ quarter of the macro's devices were the 24 kit registers. The registers are now 
 project's own (16 transistors against 34) and the margin search takes fewer transients a
 sample. The clean-clone run of commit 489af11 on the same two cores still took 145.2
 minutes and 288.4 CPU minutes on another machine, over CI's limit. Its pattern runs
-were 6% faster than the old ones side by side, and its screen run 10% slower. The miss
-is listed in signoff/pending.
+were 6% faster than the old ones side by side, and its screen run 10% slower. With an
+operating-point guess for the margin search, the clean-clone run of commit 367ab90,
+alone on the machine, took 141.0 minutes and 280.0 CPU minutes: the pattern runs took
+as long as beside other runs (145.7 CPU minutes), so this machine is slower for them than
+the review's. The miss is listed in signoff/pending.
+
+Pattern run at ss_cold with a truncation-error tolerance of 10
+--------------------------------------------------------------
+
+A truncation-error tolerance (trtol) of 10 in place of ngspice's 7 cut a 6-cycle pattern
+run at tt by 12% (1,125 time points and 4,633 Newton iterations against 1,283 and 5,113).
+On the whole 65-cycle runs, with the six of them side by side on a copy of commit cb7dd1b,
+the ss_cold run stopped at 373.1 ns (cycle 38) with "timestep too small" on
+xpre_drv.net1, the kit buffer in the bench that drives pre_n, as before with trtol 20. The
+other five were stopped at cycles 50 to 55, since the setting could not be kept. The
+pattern bench keeps ngspice's default. On the same 6-cycle run, steps of up to 1 ns in
+place of 0.5 ns saved only 1% (1,269 time points against 1,283), so the 0.5 ns step is not
+what kept the pattern run from falling with its devices.
+
+Far row's cells metastable at the slice's operating point
+---------------------------------------------------------
+
+The far-slice benches set the far column's 16 cells with .ic but not the far row's 15
+other cells, whose wordline the write raises. In the nominal runs, gmin stepping left
+those cells and the sense amplifier's output latch at their metastable points (q and qb
+both at 0.47 of the supply at tt, 1.32 V, 125 C). The mismatch samples left most of them
+there too: at ss_cold 353 of the 450 such cells of the 30 samples sat within 0.03 of half
+the supply and 97 were set one way or the other by the draw, and the latch was low in 26
+samples, high in 2 and metastable in 2. They resolve in the transient and sit on other
+bitlines than the far column's, so they touch the write only through the far wordline's
+load. It was
+found when the margin search was given an operating-point guess (tools/make_nodeset.py),
+whose guess now starts them holding 1, with the latch holding a read 0. On the sign-off's
+30 samples at ss_cold the margins moved by -4.8 to +7.5 mV (mean +1.6 mV) and the headroom
+at mean - 3 sigma from 317.1 to 320.4 mV, against a search closure of 5 mV, 7 of them by
+more than 5 mV (``signoff sim signoff/gaiter_bitline.toml ewm --corner ss_cold`` on
+commits cb7dd1b and 367ab90). A copy of commit 367ab90 without the guess, with those cells
+and the latch set by .ic in the same states, solved each operating point by gmin stepping
+and gave all 30 margins of the guessed run to 0.01 mV, so the move comes from the start
+state alone and the guess changes no answer. The write, nbl, code-level and screen-ladder benches still start those cells
+from gmin stepping.

@@ -8,14 +8,15 @@ internal node of the slice guessed, it converges in a few iterations.
 
 The guess is the operating point that the ewm bench prints at tt before its first try,
 written as a fraction of the supply, so that it serves every corner and supply of the grid.
-A guess only starts the iteration: where it is far off, ngspice falls back to gmin stepping,
-and the solution is the one that the circuit has. The nodes of the far column's cells, which
+A guess only starts the iteration: where it is far off, ngspice falls back to gmin stepping.
+Where the circuit has one operating point the guess doesn't move it, and where it has
+several, at the latches below, the guess picks one. The nodes of the far column's cells, which
 the benches set with .ic, are left out. The half-selected cells of the far row have no .ic;
 gmin stepping left them, and the sense amplifier's output latch, at their metastable
-points in the nominal run and in a random state in each mismatch sample. The guess sets
-them: the far row's other cells hold 1, as the far column's cells do, and the latch holds
-a read 0 (q low), the state that gmin stepping gave in 26 of 30 samples at ss_cold
-(2 held 1 and 2 stayed metastable).
+points in the nominal run, and most of them there in the mismatch samples too (353 of the
+450 such cells of the 30 samples at ss_cold). The guess sets them: the far row's other
+cells hold 1, as the far column's cells do, and the latch holds a read 0 (q low), the
+state that gmin stepping gave in 26 of those 30 samples (2 held 1 and 2 stayed metastable).
 
     python3 tools/make_nodeset.py build/nodeset/spec/ewm
 

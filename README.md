@@ -30,13 +30,13 @@ Two commands cover the design. Both set up build/venv and draw the layout first.
 make pattern
 ```
 
-runs the checkerboard and its inverse, in march order, on the whole macro at the typical corner at 100 MHz, one run of 65 cycles (25.8 minutes of one core beside a CI run). It prints its cycles done into the run's run.log as it goes (the command echoes the path) and ends with the verdict of its one row, function_typical. ngspice writes "simulation interrupted" at each progress line, and the first one also repeats a convergence message from the operating point; the log says so before the run starts.
+runs the checkerboard and its inverse, in march order, on the whole macro at the typical corner at 100 MHz, one run of 65 cycles (25.8 minutes of one core in the clean-clone CI run of commit 367ab90). It prints its cycles done into the run's run.log as it goes (the command echoes the path) and ends with the verdict of its one row, function_typical. ngspice writes "simulation interrupted" at each progress line, and the first one also repeats a convergence message from the operating point; the log says so before the run starts.
 
 ```
 make check
 ```
 
-runs what CI runs: the unit tests, the layout and its rule script, then `signoff run` on the bitcell, gaiter_array and gaiter_bitline configurations, and prints signoff/pending. It took 112.6 minutes on 2 cores in the last measured run (see Bench times). Only a run whose last line is SIGNOFF PASS is signed off.
+runs what CI runs: the unit tests, the layout and its rule script, then `signoff run` on the bitcell, gaiter_array and gaiter_bitline configurations, and prints signoff/pending. It took 141.0 minutes on 2 cores in the last measured run, over CI's limit of 120 (see Bench times). Only a run whose last line is SIGNOFF PASS is signed off.
 
 To run one bench at one corner while you work, use `make bench BENCH=write CORNER=ss_cold`. Other targets:
 
@@ -51,10 +51,11 @@ To run one bench at one corner while you work, use `make bench BENCH=write CORNE
 | `make flow` | runs the sequencer through the OpenROAD flow under build/flow |
 | `make model-records` | runs the model at every corner into doc/model_records.rst |
 | `make leak-blocks` | measures the standby leakage block by block at ff_hot |
+| `make nodeset` | rewrites macro/far_slice_nodeset.spice, the far slice's operating-point guess that the margin search starts from, from the ewm bench's nominal run at tt; run it after a change to the far slice (about a minute) |
 
 ## Results
 
-Each figure is the worst over the corners, temperatures and samples of its row, as `signoff run` printed it in the clean-clone CI run of commit 489af11 on 2 cores (`taskset -c 0,1`, empty HOME), which ended SIGNOFF PASS on the bitcell, gaiter_array and gaiter_bitline configurations. Later commits change documents, signoff/pending and the Makefile's progress message, and tidy the margin search's halving count, the address-slack measurement and the unit tests without a change of behaviour at the sign-off's settings; the unit tests passed on them, and the sign-off was not rerun. In every bench the bitcell is the extracted tile (capacitance only) and the rest of the circuit is the schematic, which signoff labels "schematic". The run column names the bench and the corner of the worst value.
+Each figure is the worst over the corners, temperatures and samples of its row, as `signoff run` printed it in the clean-clone CI run of commit 367ab90 on 2 cores (`taskset -c 0,1`, empty HOME, nothing else running on the machine), which ended SIGNOFF PASS on the bitcell, gaiter_array and gaiter_bitline configurations. Later commits change documents, signoff/pending and comments in tools/make_nodeset.py and benches/ewm.sp only. In every bench the bitcell is the extracted tile (capacitance only) and the rest of the circuit is the schematic, which signoff labels "schematic". The run column names the bench and the corner of the worst value.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -62,7 +63,7 @@ Each figure is the worst over the corners, temperatures and samples of its row, 
 | function, at every corner | 0 bits | 0 bits | pattern, all five corners |
 | read_access, far word and bit | at most 4.5 ns | 3.38 ns | read (read slice), ss_cold at -40 C |
 | write_far, default code 6 | at most 3.0 ns | 0.33 ns | write (far slice), sf_cold at 125 C |
-| nbl_headroom, mean - 3 sigma of 30 samples | at least 80 mV | 282.9 mV | ewm (far slice), sf_cold |
+| nbl_headroom, mean - 3 sigma of 30 samples | at least 80 mV | 282.5 mV | ewm (far slice), sf_cold |
 | nbl_floor, code 7 | at least -350 mV | -248.5 mV | nbl (far slice), ff_hot |
 | nbl_disturb, code 7 | at most 150 mV | 9.1 mV | nbl (far slice), ff_hot |
 | rsnm at 1.08 V, mean - 3 sigma of 30 samples | at least 100 mV | 175.6 mV | snm, fs_hot |
@@ -110,42 +111,42 @@ The project needs `signoff`, the project's sign-off command, installed on the ma
 
 ## Bench times
 
-Each time is the wall time of one run on one core in the clean-clone CI run of commit 489af11, limited to 2 cores (`taskset -c 0,1`) with an empty HOME. Other runs used the machine's other cores during it: the before-and-after pattern runs below for its first 28 minutes, and two screen runs from its 108th minute to its end, so the runs of those periods shared the memory bandwidth and are slower than they would be alone. Each time-out is at least three times the run it bounds (`minutes = 90` on the pattern bench, 60 on the screen bench, 10 on the model and flow benches, signoff's default of 30 minutes on the others).
+Each time is the wall time of one run on one core in the clean-clone CI run of commit 367ab90, limited to 2 cores (`taskset -c 0,1`) with an empty HOME and nothing else running on the machine. Each time-out is at least three times the run it bounds (`minutes = 90` on the pattern bench, 60 on the screen bench, 10 on the model and flow benches, signoff's default of 30 minutes on the others).
 
 | Bench | Netlist | Runs | One run | Sum | Time-out |
 |---|---|---|---|---|---|
-| pattern | macro, 65 cycles in march order | 6 | 22.3 to 25.6 min | 144.6 min | 90 min |
-| ewm | far slice, bisection of 6 to 7 transients and the default-code run | 61 | 0.7 to 1.4 min | 62.3 min | 30 min |
-| screen | macro with the sequencer in d_cosim, stopping at screen_done, and the far-slice code sweep | 1 | 26.2 min | 26.2 min | 60 min |
-| read | read slice, 9 cycles | 10 | 1.7 to 2.0 min | 18.7 min | 30 min |
-| model | block runs, 48-cell mismatch runs, the far-slice margin search and the default-code level | 5 | 1.8 to 2.1 min | 9.4 min | 10 min |
-| power | macro, 9 cycles | 1 | 5.5 min | 5.5 min | 30 min |
-| register | one register with its predecoder load, setup and hold searches | 10 | 0.5 to 0.8 min | 6.2 min | 30 min |
-| write | far slice | 11 | 16 to 20 s | 3.2 min | 30 min |
-| flow | sequencer through the OpenROAD flow on one core | 1 | 2.3 min | 2.3 min | 10 min |
-| nbl | far slice | 3 | 22 to 24 s | 1.1 min | 30 min |
+| pattern | macro, 65 cycles in march order | 6 | 21.6 to 26.2 min | 145.7 min | 90 min |
+| ewm | far slice, bisection of 6 to 7 transients and the default-code run | 61 | 0.6 to 1.1 min | 52.8 min | 30 min |
+| screen | macro with the sequencer in d_cosim, stopping at screen_done, and the far-slice code sweep | 1 | 27.2 min | 27.2 min | 60 min |
+| read | read slice, 9 cycles | 10 | 1.7 to 2.0 min | 18.4 min | 30 min |
+| model | block runs, 48-cell mismatch runs, the far-slice margin search and the default-code level | 5 | 2.0 to 2.4 min | 10.6 min | 10 min |
+| register | one register with its predecoder load, setup and hold searches | 10 | 0.5 to 0.6 min | 5.7 min | 30 min |
+| power | macro, 9 cycles | 1 | 5.4 min | 5.4 min | 30 min |
+| write | far slice | 11 | 16 to 20 s | 3.3 min | 30 min |
+| flow | sequencer through the OpenROAD flow on one core | 1 | 2.5 min | 2.5 min | 10 min |
+| nbl | far slice | 3 | 20 to 24 s | 1.1 min | 30 min |
 | snm | bitcell | 60 | 1 s | 0.9 min | 30 min |
-| leak | macro, idle | 1 | 54 s | 0.9 min | 30 min |
+| leak | macro, idle | 1 | 53 s | 0.9 min | 30 min |
 | logic | Icarus, screen testbench and reset test | 1 | 1 s | 0 min | 30 min |
 
-The whole CI run took 145.2 minutes on 2 cores and 288.4 CPU minutes (user and system time of .ci/run, with the unit tests, layout, DRC, LVS and faults), and ended SIGNOFF PASS on all three configurations. That is over CI's limit of 120 minutes as well as the budgets of 95 minutes and 170 CPU minutes, so ci_cpu_budget stays in signoff/pending. The same sign-off took 115.0 minutes and 227 CPU minutes on commit a85e1b9 in an earlier clean-clone run on another machine, and every bench here ran 14 to 49% longer than there (pattern 144.6 against 126.5 CPU minutes, margin searches 63.5 against 48.0, screen 26.2 against 17.8), partly because of the runs beside it and partly because the screen run is slower with the new registers.
+The whole CI run took 141.0 minutes on 2 cores and 280.0 CPU minutes (user and system time of .ci/run, with the unit tests, layout, DRC, LVS and faults), and ended SIGNOFF PASS on all three configurations. That is over CI's limit of 120 minutes as well as the budgets of 95 minutes and 170 CPU minutes, so ci_cpu_budget stays in signoff/pending. The run before it, of commit 489af11, took 145.2 minutes and 288.4 CPU minutes with other runs on the machine's other cores; alone on the machine the pattern runs took as long (145.7 against 144.6 CPU minutes), so those runs beside it did not slow it. The same sign-off took 115.0 minutes and 227 CPU minutes on commit a85e1b9 in a clean-clone run on another machine, where the pattern runs took 126.5 CPU minutes; this machine is slower for them.
 
 These changes were made to cut it:
 
-- The 24 input registers are the project's own, a static master-slave register of 16 transistors without reset on two clock phases that one phase generator makes, in place of the kit's sg13g2_dfrbp_1 of 34. The macro falls from 3,408 to 2,980 transistors (`python3 tools/count_devices.py`, kit cells expanded, the 128 cap_cmim units not counted). Side by side on one core each, beside this CI run, the tt pattern run took 27.4 minutes on commit a85e1b9 and 25.8 minutes from a fresh clone of 489af11 (`make pattern`), 6% less. The fewer devices save more than that, but the pattern bench now takes steps of at most 0.5 ns, since 1 ns stopped the ff_hot run (see the failure notes).
+- The 24 input registers are the project's own, a static master-slave register of 16 transistors without reset on two clock phases that one phase generator makes, in place of the kit's sg13g2_dfrbp_1 of 34. The macro falls from 3,408 to 2,980 transistors (`python3 tools/count_devices.py`, kit cells expanded, the 128 cap_cmim units not counted). Side by side on one core each, beside a CI run, the tt pattern run took 27.4 minutes on commit a85e1b9 and 25.8 minutes from a fresh clone of 489af11 (`make pattern`), 6% less. The pattern bench takes steps of at most 0.5 ns since the ff_hot run stopped at 1 ns (see the failure notes), but on a 6-cycle run at tt that costs only 1% (1,283 time points against 1,269), so the step is not why the run fell by less than its devices.
 - The margin search starts from a bracket half as wide on the old search's knobs. On the sign-off's 30 samples at ss_cold it took 7.87 transients a sample against 8.87, and gave every margin of the old search to 0.01 mV. A step guided by the far cell's low node was tried and dropped, because the unwritten low node stays at 0.84 to 0.92 V until the level is within about 4 mV of the threshold, so it gives no slope before the bisection has closed.
-- Side by side beside this run, the screen took 25.0 minutes on commit a85e1b9 and 27.5 minutes on 489af11, 10% more, so the new registers slow the screen run down; the cause was not found.
+- Each try of the margin search starts from an operating-point guess of the far slice (macro/far_slice_nodeset.spice, made by `make nodeset`). Without it, ngspice's direct Newton iteration failed after 100 iterations at every try and gmin stepping took about 250 more, a third of the try's time; with it the operating point takes about 4 iterations, and one ss_cold sample took 68 s against 87 s side by side. The 61 searches fell from 62.3 to 52.8 minutes; 13 of their 463 transients still fell back to gmin stepping. The guess also sets the far row's other cells and the sense amplifier's latch, which gmin stepping had left at their metastable points, and so moved the margins of the 30 ss_cold samples by -4.8 to +7.5 mV, 7 of them by more than the search's 5 mV closure. With the same start state set by .ic and no guess, gmin stepping gave all 30 margins of the guessed run to 0.01 mV, so the guess itself changes no answer (see the failure notes).
 
-The six pattern runs set the time, at about half of it, then the 61 margin searches and the screen. What would cut it next: the pattern run's time step, if another cure is found for the ff_hot stop at 1 ns (a run without the progress stops went through at 1 ns); a cheaper PSP evaluation (92% of a pattern run is device evaluation, and bypass does nothing for OSDI devices); and margin searches whose bracket follows each corner's nominal margin rather than one bracket for both cold corners.
+What sets the time: the six pattern runs, 145.7 of the 280 CPU minutes, are 73 minutes of the two cores on their own, and each of them is about 55,000 Newton iterations over 3,100 PSP devices (extrapolated from 5,113 in a 6-cycle profile at tt), 92% of its time in device evaluation. Tried on a 6-cycle run at tt and dropped: a truncation-error tolerance of 10 (12% fewer iterations, but the whole ss_cold run stopped with "timestep too small", see the failure notes), looser absolute tolerances (2% fewer iterations), phase sources with smooth edges and no breakpoints (half the accepted time points, but 7% more iterations and no time saved), a Newton limit of 30 a time point (no change), and the PSP model card at the top level rather than inside each transistor's subcircuit (5% faster with the same iterations, but it means editing the kit's model files). Operating points by source stepping save 19 s of each pattern run but failed on the far slice. What would cut it next: fewer whole-macro runs or cycles, which the function rows at every corner and the 150 MHz row set; operating-point guesses for the macro (about 45 s of each pattern run and 6 s of each read run); margin brackets that follow each corner's nominal margin (about one try in seven); and a simulator that skips devices whose terminals have not moved, which ngspice does not do for OSDI devices.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | cells/ | leaf cells, one subcircuit a file |
-| macro/ | the whole macro and the read slice (generated by tools/make_macro.py), the far slice, the array netlist (generated by layout/array.py) and the wire estimates |
+| macro/ | the whole macro and the read slice (generated by tools/make_macro.py), the far slice and its operating-point guess (generated by tools/make_nodeset.py), the array netlist (generated by layout/array.py) and the wire estimates |
 | benches/ | ngspice decks, one a bench, their generated stimulus, the macro's cells and benches (macro.toml, which the sign-off configuration includes) and the typical-corner configuration that `make pattern` runs (typical.toml) |
-| tools/ | the macro netlist generator, the crossings, the datasheet plots, the sizing tables and the device count (count_devices.py) |
+| tools/ | the macro netlist generator, the far slice's operating-point guess, the crossings, the datasheet plots, the sizing tables and the device count (count_devices.py) |
 | gaiter/ | stimulus sequences, measurement code, and the logic and screen benches' commands |
 | rtl/ | the margin-screen sequencer and the behavioural model of the macro |
 | model/ | the numpy and scipy model, its block decks and the records generator |
