@@ -535,7 +535,7 @@ are not closed yet, and come with the write tail and the screen.
        reset) on a shared clock phase generator, so the macro falls from 3,408 to 2,980
        transistors. The margin search takes fewer transients a sample, and each try
        starts from an operating-point guess of the far slice, which cut the searches by
-       16%. The 2-core clean-clone run, alone on the machine, still took 141.0 minutes and
+       15%. The 2-core clean-clone run, alone on the machine, still took 141.0 minutes and
        280.0 CPU minutes, so the budget is listed in signoff/pending with what sets it:
        the six pattern runs take 145.7 CPU minutes, and the solver settings tried on them
        either stopped a corner or saved 5% or less. Not closed.
