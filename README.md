@@ -55,7 +55,7 @@ To run one bench at one corner while you work, use `make bench BENCH=write CORNE
 
 ## Results
 
-Each figure is the worst over the corners, temperatures and samples of its row, as `signoff run` printed it in the clean-clone CI run of commit 367ab90 on 2 cores (`taskset -c 0,1`, empty HOME, nothing else running on the machine), which ended SIGNOFF PASS on the bitcell, gaiter_array and gaiter_bitline configurations. Later commits change documents, signoff/pending and comments in tools/make_nodeset.py and benches/ewm.sp only. In every bench the bitcell is the extracted tile (capacitance only) and the rest of the circuit is the schematic, which signoff labels "schematic". The run column names the bench and the corner of the worst value.
+Each figure is the worst over the corners, temperatures and samples of its row, as `signoff run` printed it in the clean-clone CI run of commit 367ab90 on 2 cores (`taskset -c 0,1`, empty HOME, nothing else running on the machine), which ended SIGNOFF PASS on the bitcell, gaiter_array and gaiter_bitline configurations. Later commits change documents, signoff/pending and comments in tools/make_nodeset.py, macro/far_slice_nodeset.spice and benches/ewm.sp only. In every bench the bitcell is the extracted tile (capacitance only) and the rest of the circuit is the schematic, which signoff labels "schematic". The run column names the bench and the corner of the worst value.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
