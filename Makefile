@@ -103,7 +103,9 @@ model-records: layout
 leak-blocks: layout
 	signoff sim benches/records.toml leak_blocks --corner ff_hot --out build/leak_blocks
 
-# 30-sample records at the worst write and read points of the PVT grid, outside CI
+# Pooled mismatch records outside CI, written to doc/records.rst
+# Three fresh draws of 30 samples at the worst write point, ss_cold and sf_cold, and the read
+# SNM at its worst point, about 7 CPU hours; CORES sets the cores of each run.
+CORES ?= 6
 records: layout
-	signoff sim $(CONFIG) ewm --corner sf_cold --at vdd=1.32 --at temp=125 --at bracket_strong=-1 --samples 30 --out build/records/headroom
-	signoff sim $(CONFIG) snm --corner fs_hot --samples 30 --out build/records/rsnm
+	$(PYTHON) tools/records.py -j $(CORES)

@@ -84,7 +84,7 @@ xslice bl blb d we pre_n wl_en nbl_en code0 code1 code2 vbst vfoot vdd 0 far_sli
 .tran 10p 5.2n 0 40p
 
 .control
-save v(bl) v(xslice.wl15_15) v(xslice.xcell15_15.q)
+save v(bl) v(xslice.wl15_15) v(xslice.xcell15_15.q) v(xslice.bl15_15) v(xslice.foot) v(nbl_en)
 
 * One knob runs from -1 (vbst at 1.45 V, code 7) through 0 (no boost) to +1 (vfoot at 0.4 V).
 * A run elsewhere sets bracket_strong and bracket_weak (the crossings run -1 to +1); the
@@ -110,6 +110,7 @@ let knob_step = 1 / 256
 let knob_gap = 1 / 128
 let half = supply / 2
 let tenth = supply / 10
+let on = 0.9 * supply
 
 * search state
 let knob_pass = knob_strong
@@ -257,8 +258,42 @@ meas tran t_on when v(xslice.wl15_15)=$&half rise=1
 meas tran t_off when v(xslice.wl15_15)=$&half fall=1
 meas tran default_level min v(bl) from=$&t_on to=$&t_off
 set default_text = "$&default_level"
+
+* far cell's fight when the bank fires
+* The footers hold the far bitline at its code-0 level until fire. A cell still fighting
+* then lifts the floating nvss, so the bitline's top from its lowest point after fire to
+* the footers' return is compared with that level.
+if code_default gt 0
+  meas tran t_arm when v(nbl_en)=$&half rise=1
+  meas tran t_fire when v(xslice.foot)=$&half fall=1 td=$&t_arm
+  meas tran t_back when v(xslice.foot)=$&on rise=1 td=$&t_fire
+  meas tran q_fire find v(xslice.xcell15_15.q) at=$&t_fire
+  meas tran held_level find v(xslice.bl15_15) at=$&t_arm
+  meas tran t_boost min_at v(xslice.bl15_15) from=$&t_fire to=$&t_back
+  meas tran far_top max v(xslice.bl15_15) from=$&t_boost to=$&t_back
+  let lift = far_top - held_level
+  let cross = t_back - t_fire
+  if lift gt 0
+    meas tran t_cross when v(xslice.bl15_15)=$&held_level rise=1 td=$&t_boost
+    let cross = t_cross - t_fire
+  end
+  set q_fire_text = "$&q_fire"
+  set lift_text = "$&lift"
+  set cross_text = "$&cross"
+end
 setplot const
 let default_level = $default_text
+
+* A cell whose low node is still above half the supply at fire is fighting the boost.
+* cross_ns is the time from fire to the far bitline's return above its code-0 level, or
+* to the footers' return when it stays below.
+if code_default gt 0
+  let fire_q_mv = 1000 * $q_fire_text
+  let fighting = $q_fire_text gt half
+  let lift_mv = 1000 * $lift_text
+  let cross_ns = 1e9 * $cross_text
+  print fire_q_mv fighting lift_mv cross_ns
+end
 
 * figures, only from a closed search
 if bracketed * closed

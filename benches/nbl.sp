@@ -55,14 +55,28 @@ rhold_qb xslice.xcell15_15.qb 0 {hold_far > 0.5 ? 100 : 1e12}
 .tran 10p 6n
 
 .control
-save v(bl) v(blb) v(vdd) v(xslice.nvss) v(xslice.foot) v(xslice.pre_b)
-+ v(xslice.xwd.pd_bl) v(xslice.xwd.pd_blb) v(xslice.xwd.one_n) v(xslice.xwd.zero_n)
-+ v(xslice.bl15_15) v(xslice.blb15_15) v(xslice.wl15_15) v(xslice.bl15_0)
-+ v(xslice.xcell15_15.q) v(xslice.xcell15_15.qb) v(xslice.xcell0_15.q) v(xslice.xcell1_15.qb) v(xslice.xcell2_15.qb) v(xslice.xcell3_15.qb)
+* list this run's transistors and their nodes
+* An earlier run's files in this folder are removed first. The listing is removed once read,
+* because the kit's model cards, one set for each instance, make it about 20 MB. The scan sets
+* scan_nodes empty and later prints no device_mv when the listing is missing, empty or unreadable.
+shell rm -f scan_listing.txt scan.raw
+listing runnable > scan_listing.txt
+shell python3 $ROOT/tools/device_scan.py nodes scan_listing.txt scan_devices.txt scan_saves.txt
+shell rm -f scan_listing.txt
+source scan_saves.txt
+
+* save the measured nodes and every transistor node
+save v(bl) v(xslice.nvss) v(xslice.bl15_15) v(xslice.wl15_15)
++ v(xslice.xcell0_15.q) v(xslice.xcell1_15.qb) v(xslice.xcell2_15.qb) v(xslice.xcell3_15.qb)
 + v(xslice.xcell4_15.qb) v(xslice.xcell5_15.qb) v(xslice.xcell6_15.qb) v(xslice.xcell7_15.qb)
 + v(xslice.xcell8_15.qb) v(xslice.xcell9_15.qb) v(xslice.xcell10_15.qb) v(xslice.xcell11_15.qb)
-+ v(xslice.xcell12_15.qb) v(xslice.xcell13_15.qb) v(xslice.xcell14_15.qb)
++ v(xslice.xcell12_15.qb) v(xslice.xcell13_15.qb) v(xslice.xcell14_15.qb) $scan_nodes
 run
+
+* scan every transistor at all six terminal pairs over the whole run
+set filetype=binary
+write scan.raw
+shell python3 $ROOT/tools/device_scan.py scan scan_devices.txt scan.raw
 
 * lowest written-bitline level at the driver
 meas tran vbl_min min v(bl) from=1n to=6n
@@ -85,62 +99,6 @@ foreach row 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   end
 end
 
-* largest terminal voltage
-* Each pair is two terminals of one device on the boosted column: the write driver's
-* pull-downs and pull-ups, the precharge, the footer, the far cell's pass gates and the
-* pass gate of the unselected cell that holds 1 next to the driver. Bulks are vss and vdd.
-let vbl = v(bl)
-let vblb = v(blb)
-let vnvss = v(xslice.nvss)
-let vfar = v(xslice.bl15_15)
-let vfarb = v(xslice.blb15_15)
-let vnear = v(xslice.bl15_0)
-let vsup = v(vdd)
-let pairs = 0
-let pair = vecmax(abs(vbl - vnvss))
-let pairs = pairs + (pair - pairs) * (pair gt pairs)
-let pair = vecmax(abs(vblb - vnvss))
-let pairs = pairs + (pair - pairs) * (pair gt pairs)
-let pair = vecmax(abs(v(xslice.xwd.pd_bl) - vnvss))
-let pairs = pairs + (pair - pairs) * (pair gt pairs)
-let pair = vecmax(abs(v(xslice.xwd.pd_bl) - vbl))
-let pairs = pairs + (pair - pairs) * (pair gt pairs)
-let pair = vecmax(abs(v(xslice.xwd.pd_blb) - vnvss))
-let pairs = pairs + (pair - pairs) * (pair gt pairs)
-let pair = vecmax(abs(v(xslice.xwd.pd_blb) - vblb))
-let pairs = pairs + (pair - pairs) * (pair gt pairs)
-let pair = vecmax(abs(v(xslice.xwd.one_n) - vbl))
-let pairs = pairs + (pair - pairs) * (pair gt pairs)
-let pair = vecmax(abs(v(xslice.xwd.zero_n) - vblb))
-let pairs = pairs + (pair - pairs) * (pair gt pairs)
-let pair = vecmax(abs(vsup - vbl))
-let pairs = pairs + (pair - pairs) * (pair gt pairs)
-let pair = vecmax(abs(vsup - vblb))
-let pairs = pairs + (pair - pairs) * (pair gt pairs)
-let pair = vecmax(abs(v(xslice.pre_b) - vbl))
-let pairs = pairs + (pair - pairs) * (pair gt pairs)
-let pair = vecmax(abs(v(xslice.pre_b) - vblb))
-let pairs = pairs + (pair - pairs) * (pair gt pairs)
-let pair = vecmax(abs(v(xslice.foot) - vnvss))
-let pairs = pairs + (pair - pairs) * (pair gt pairs)
-let pair = vecmax(abs(vnvss))
-let pairs = pairs + (pair - pairs) * (pair gt pairs)
-let pair = vecmax(abs(vbl))
-let pairs = pairs + (pair - pairs) * (pair gt pairs)
-let pair = vecmax(abs(v(xslice.wl15_15) - vfar))
-let pairs = pairs + (pair - pairs) * (pair gt pairs)
-let pair = vecmax(abs(v(xslice.xcell15_15.q) - vfar))
-let pairs = pairs + (pair - pairs) * (pair gt pairs)
-let pair = vecmax(abs(v(xslice.wl15_15) - vfarb))
-let pairs = pairs + (pair - pairs) * (pair gt pairs)
-let pair = vecmax(abs(v(xslice.xcell15_15.qb) - vfarb))
-let pairs = pairs + (pair - pairs) * (pair gt pairs)
-let pair = vecmax(abs(vfar))
-let pairs = pairs + (pair - pairs) * (pair gt pairs)
-let pair = vecmax(abs(v(xslice.xcell0_15.q) - vnear))
-let pairs = pairs + (pair - pairs) * (pair gt pairs)
-let device_mv = 1000 * pairs
-
 * gate-oxide stress
 * A gate at vdd over a drain or source on the boosted nodes sees vdd plus the boost. The
 * time is that during which nvss stays 50 mV below ground, zero when it never does.
@@ -155,5 +113,5 @@ end
 let vbl_min_mv = 1000 * vbl_min
 let vbl_end_mv = 1000 * vbl_end
 let dip_mv = 1000 * (supply - lowest)
-print vbl_min_mv vbl_end_mv dip_mv device_mv oxide_time_ns
+print vbl_min_mv vbl_end_mv dip_mv oxide_time_ns
 .endc

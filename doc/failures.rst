@@ -389,3 +389,31 @@ and the latch set by .ic in the same states, solved each operating point by gmin
 and gave all 30 margins of the guessed run to 0.01 mV, so the move comes from the start
 state alone and the guess changes no answer. The write, nbl, code-level and screen-ladder benches still start those cells
 from gmin stepping.
+
+Cell chosen on one mismatch draw
+--------------------------------
+
+The rebalanced cell (pull-up 0.37/0.13, pass gate 0.15/0.20) was chosen with the margin
+search's 30 samples on the sign-off's own seed, which gave 176.6 mV of headroom at mean -
+3 sigma at the worst write point (sf, 1.32 V, 125 C, sigma 38.0 mV). Three fresh draws of
+30 samples at the same point, on seeds the design had never seen, gave 84.2, 107.0 and
+151.7 mV (sigma 62.3, 57.3 and 45.2 mV), 113.6 mV pooled over 90. In 14 of the 90 the far
+cell was still fighting when the bank fired, and those samples' levels were up to 75 mV
+shallower than a written column's, so the headroom's lower tail is heavier than a Gaussian
+fit to one draw shows, and a draw that the cell was chosen on flatters that tail. The
+records now pool three fresh draws at each point (`make records`, doc/records.rst), and
+the sign-off's seed is used for the sign-off alone.
+
+Boost window sized on the nominal cell
+--------------------------------------
+
+The footers returned when nbl_en fell, 1.86 ns after fire. The nominal far cell is written
+before fire at the worst write point and at ss_cold, so it never showed what the window
+does to a cell that the boost has not written. With the far cell held unwritten at sf,
+1.32 V, 125 C, its bitline sat at +45.6 mV at code 0, but at code 6 it dipped to -140 mV
+and then rose at about 0.3 V/ns as the cell's current charged the floating nvss, crossing
+the code-0 level about 0.75 ns after fire and reaching +283 mV when the footers returned
+(window bench, 237.3 mV above the code-0 level from the bitline's lowest point). For the
+last 1.1 ns of the window the boost left such a cell worse off than a plain driver. nbl_en
+is now 0.5 ns wide, so the footers are back on 0.61 ns after fire, and the held cell's
+bitline stays 31.2 mV below its code-0 level at the default code at that point.

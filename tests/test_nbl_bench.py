@@ -3,19 +3,22 @@
 The block is taken from the deck at test time and run in ngspice on a stand-in of voltage
 sources, one on each node that the block reads. The stand-in names its nodes as the far
 slice's inner nodes (xslice.xcell3_15.qb and so on); ngspice keeps a top-level node's name as
-written, so v(xslice.xcell3_15.qb) reads the source's node.
+written, so v(xslice.xcell3_15.qb) reads the source's node. The device scan runs on kit
+transistors that the stand-in adds from tests/cases/device_scan_standin.spice.
 """
 
+import os
 import pathlib
 import re
 import shutil
 import subprocess
 
-import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "nbl.sp"
+TRANSISTORS = ROOT / "tests" / "cases" / "device_scan_standin.spice"
+KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 SUPPLY = 1.2
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 
@@ -63,29 +66,6 @@ def high_nodes(control):
     return nodes
 
 
-def pairs(control):
-    """Each device pair of the block as (node, node or None for ground), in the block's order."""
-    aliases = dict(re.findall(r"^\s*let\s+(\w+)\s*=\s*v\(([^()\s]+)\)\s*$", control, re.MULTILINE))
-    lines = re.findall(r"^\s*let\s+pair\s*=\s*(.+?)\s*$", control, re.MULTILINE)
-
-    def node(term):
-        term = term.strip()
-        found = re.fullmatch(r"v\(([^()\s]+)\)", term)
-        if found:
-            return found.group(1)
-        assert term in aliases, f"pair term {term} is neither v(node) nor an alias of one"
-        return aliases[term]
-
-    result = []
-    for line in lines:
-        found = re.fullmatch(r"vecmax\(abs\((.+)\)\)", line)
-        assert found, f"pair line not understood: {line}"
-        terms = found.group(1).split(" - ")
-        assert len(terms) in (1, 2), f"pair line not understood: {line}"
-        result.append((node(terms[0]), node(terms[1]) if len(terms) == 2 else None))
-    return result
-
-
 def waveforms(nodes, base, windows):
     """PWL points of each node: its base level, and each window's level in a slot of its own."""
     slot = (LAST_NS - FIRST_NS) / len(windows)
@@ -99,18 +79,29 @@ def waveforms(nodes, base, windows):
     return points
 
 
-def run_stand_in(folder, base, windows):
+def kit_setup(folder):
+    """The kit's MOS cards and its OSDI models, as signoff loads them."""
+    assert (KIT / "osdi" / "psp103.osdi").is_file(), f"the kit's PSP model is not under {KIT}; the device scan tests need it"
+    osdi = "".join(f"osdi '{path}'\n" for path in sorted((KIT / "osdi").glob("*.osdi")))
+    (folder / ".spiceinit").write_text("set num_threads=1\n" + osdi)
+    return [f".lib {KIT / 'models' / 'cornerMOSlv.lib'} mos_tt"]
+
+
+def run_stand_in(folder, base, windows, first=(), last=()):
+    """The block on its stand-in sources, with netlist lines before (first) and after (last) them."""
     control = control_block()
     nodes = nodes_read(control)
     points = waveforms(nodes, base, windows)
     # the deck's own .param and .csparam lines, such as supply, which the block reads
     parameters = [line for line in DECK.read_text().splitlines() if re.match(r"\.(cs)?param\s", line, re.IGNORECASE)]
-    lines = ["Stand-in for the nbl bench: one source on each node that the control block reads",
-             f".param vdd={SUPPLY}", *parameters]
+    lines = ["Stand-in for the nbl bench: one source on each node that the control block reads", *first,
+             *kit_setup(folder), f".param vdd={SUPPLY}", *parameters]
     for index, node in enumerate(nodes):
         text = " ".join(f"{time:.4f}n {level:.6f}" for time, level in points[node])
         lines.append(f"vnode{index} {node} 0 pwl({text})")
-    lines += [".tran 10p 6n", control.replace(".control", ".control\nset num_threads=1", 1), ".end", ""]
+    # signoff puts the project's root in for $ROOT
+    control = control.replace(".control", ".control\nset num_threads=1", 1).replace("$ROOT", str(ROOT))
+    lines += [*last, ".tran 10p 6n", control, ".end", ""]
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH; this test needs it"
     (folder / "deck.sp").write_text("\n".join(lines))
@@ -125,19 +116,6 @@ def printed(text, name):
     found = re.findall(rf"^\s*{name}\s*=\s*({NUMBER})\s*$", text, re.MULTILINE)
     assert len(found) == 1, f"{len(found)} printed values of {name}\n{text[-3000:]}"
     return float(found[0])
-
-
-def pair_values(pair_list, points):
-    """Largest magnitude over time of each pair's difference, from the stand-in's PWL points."""
-    times = sorted({time for node_points in points.values() for time, _ in node_points} | {6.0})
-
-    def level(node):
-        if node is None:
-            return np.zeros(len(times))
-        node_times, node_levels = zip(*points[node])
-        return np.interp(times, node_times, node_levels)
-
-    return [float(np.max(np.abs(level(a) - level(b)))) for a, b in pair_list]
 
 
 def wordline_window():
@@ -161,7 +139,6 @@ def test_block_reads_the_expected_nodes():
     highs = high_nodes(control)
     assert highs[0] == "xslice.xcell0_15.q"
     assert highs[1:] == [f"xslice.xcell{row}_15.qb" for row in range(1, 15)]
-    assert len(pairs(control)) >= 10
     assert WORDLINE in nodes_read(control)
 
 
@@ -179,20 +156,45 @@ def test_dip_is_the_deepest(tmp_path, worst):
     assert printed(text, "dip_mv") == pytest.approx(137.0, abs=0.01)
 
 
-@pytest.mark.parametrize("worst", ["first", "last"])
-def test_device_voltage_is_the_largest_pair(tmp_path, worst):
-    control = control_block()
-    pair_list = pairs(control)
-    worst_index = 0 if worst == "first" else len(pair_list) - 1
-    # each pair in a window of its own: its two nodes at +a/2 and -a/2, or its one node at a;
-    # unequal a from 0.30 to about 1.4 V, and 2.0 V on the worst pair
-    windows = [wordline_window()]
-    for index, (a, b) in enumerate(pair_list):
-        amount = 2.0 if index == worst_index else 0.30 + 0.05 * index
-        windows.append({a: amount / 2, b: -amount / 2} if b else {a: amount})
-    text, points = run_stand_in(tmp_path, {}, windows)
-    values = pair_values(pair_list, points)
-    assert max(values) == pytest.approx(2.0)
-    assert values.index(max(values)) == worst_index
-    assert sorted(values)[-2] < 1.9
-    assert printed(text, "device_mv") == pytest.approx(1000 * max(values), abs=0.01)
+def stressed_device(pair):
+    """A kit transistor with 1.8 V on one terminal pair and at most 0.9 V on the other five."""
+    terminals = {"d": "stress_mid", "g": "stress_mid", "s": "stress_mid", "b": "stress_mid"}
+    terminals[pair[1]], terminals[pair[2]] = "stress_high", "stress_low"
+    nodes = " ".join(terminals[terminal] for terminal in "dgsb")
+    return f"xstress {nodes} sg13_lv_nmos w=0.3u l=0.13u as=0.072p ad=0.072p ps=1.08u pd=1.08u"
+
+
+def scanned_devices(folder):
+    return [line.split()[0] for line in (folder / "scan_devices.txt").read_text().splitlines() if not line.startswith("#")]
+
+
+@pytest.mark.parametrize("place", ["first", "last"])
+@pytest.mark.parametrize("pair", ["vgs", "vgd", "vgb", "vds", "vdb", "vsb"])
+def test_device_voltage_finds_the_stressed_device(tmp_path, pair, place):
+    print(f"stressed device {place}, 1.8 V on {pair}")
+    device = stressed_device(pair)
+    background = TRANSISTORS.read_text().splitlines()[1:]
+    if place == "first":
+        text, _ = run_stand_in(tmp_path, {}, [wordline_window()], first=[device, *background])
+    else:
+        text, _ = run_stand_in(tmp_path, {}, [wordline_window()], last=[*background, device])
+    devices = scanned_devices(tmp_path)
+    assert len(devices) == 6
+    assert devices[0 if place == "first" else -1] == "n.xstress.nsg13_lv_nmos"
+    assert printed(text, "device_mv") == pytest.approx(1800.0, abs=0.01)
+    found = re.search(r"^device scan: 1\. (\S+) (\w+) (\S+) mV at (\S+) ns$", text, re.MULTILINE)
+    assert found, text[-3000:]
+    assert found.group(1) == "n.xstress.nsg13_lv_nmos" and found.group(2) == pair
+    assert 2.1 <= float(found.group(4)) <= 3.0
+    # every other device stays below 1.3 V
+    second = re.search(r"^device scan: 2\. (\S+) \w+ (\S+) mV", text, re.MULTILINE)
+    assert second and float(second.group(2)) < 1300
+
+
+def test_no_transistor_gives_no_device_voltage(tmp_path):
+    """A listing without transistors leaves device_mv unprinted, and the other figures stand."""
+    text, _ = run_stand_in(tmp_path, {}, [wordline_window()])
+    assert not re.search(r"^\s*device_mv\s*=", text, re.MULTILINE), text[-3000:]
+    assert "holds no transistor, so no device_mv" in text
+    for name in ("vbl_min_mv", "vbl_end_mv", "dip_mv", "oxide_time_ns"):
+        printed(text, name)
