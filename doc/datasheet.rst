@@ -97,7 +97,7 @@ edges are used.
      - 4.2
    * - nbl_en
      - 1.8
-     - 3.7
+     - 2.3
    * - sa_en
      - 2.6
      - 4.8
@@ -105,6 +105,25 @@ edges are used.
 The boost acts between nbl_en rising and falling, and the footers hold the written
 bitline at ground for the rest of the wordline pulse, so nbl_en must fall before wl_en.
 At code 0 the boost never fires and the write driver is a plain pull-down to ground.
+
+Keep nbl_en high for 0.5 ns. The footers are then back on 0.51 to 0.57 ns after the
+boost fires, before a far cell that the boost has not yet written lifts the floating
+nvss above the level that the footers hold at code 0. With the far cell held unwritten,
+its bitline stays below that code-0 level from its lowest point after fire until the
+footers are back on, at the default code and at code 7, at every point of the PVT grid
+and at tt. The closest point is ff, 1.32 V, -40 C, at 9.4 mV below (window bench,
+nominal, extracted bitcell, commit a2130c8). With nbl_en high for 1.9 ns, as in earlier
+releases, the same cell's bitline rose 237 mV above its code-0 level at sf, 1.32 V,
+125 C, so for the last nanosecond of the window the boost left it worse off than a plain
+driver. As the footers let go, and before the plates fall about 50 ps later, that
+bitline rises 3 to 21 mV above its code-0 level over the grid.
+
+The low codes step less than a fighting cell lifts. With the far cell held unwritten,
+its bitline rises above the code-0 level inside the window by up to 80 mV at code 1, 50 mV
+at code 2 and 23 mV at code 3, while code 4 stays 2 to 25 mV below it (window bench at
+ss_cold and sf_cold, each at 1.08 V and -40 C and at 1.32 V and 125 C, commit a2130c8).
+For a cell that the boost does not write at once, codes 1 to 3 are therefore weaker than
+code 0. Use code 0 or a code of 4 or more.
 
 The benches change addr, din, we and code half a cycle before the clk edge and hold them
 half a cycle after it. The input registers are static master-slave registers without

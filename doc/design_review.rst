@@ -174,7 +174,8 @@ by a reviewer who saw only the specification and the plan.
        ss_cold is 2 (see S2). A sequencer stuck at one code, or one that never compares,
        is caught by the logic bench.
      - screen bench at ss_cold (sequencer in d_cosim against the macro, and the far-slice
-       sweep), and the logic bench
+       sweep), and the logic bench. The pulse was later set to 0.23 ns (S2), and the
+       level-driven screen of finding L2 replaces this timing.
    * - G7
      - A read bench on a far slice with only the far wordline driver can't select word 0,
        so the two-polarity sequence can't run, and with 5 registers on the clock buffer
@@ -189,7 +190,8 @@ by a reviewer who saw only the specification and the plan.
        ended SIGNOFF FAIL after 96 minutes.
      - high
      - Every bench's time-out is at least three times its measured one-core time, and
-       the pattern run itself is cheaper.
+       the pattern run itself is cheaper. The pattern bench's time-out is now 90 minutes,
+       against 21.6 to 26.2 minutes a run on two cores (CI run of commit 367ab90).
      - the README's table of one-core times and time-outs, and a clean-clone CI run
    * - G9
      - The sign-off took about 300 CPU minutes, about 150 minutes on a 2-core machine,
@@ -226,7 +228,8 @@ simulated at that review.
        wires) against the -350 mV floor.
      - high
      - The ballast is 3.6 x 20 um (about 110 fF) against a 1-2-4 bank of 3.9 um2 units,
-       which brings code 7 to -301 mV at fast, 1.32 V, -40 C.
+       which brings code 7 to -301 mV at fast, 1.32 V, -40 C. The rebalanced cell later
+       took the ballast to 3.6 x 26.5 um (about 145 fF).
      - nbl at ff_hot in the sign-off run, and nbl at the fast-cold crossing
    * - D2
      - Sharing the plate drivers removes about 570 transistors, not 700. A pattern run
@@ -291,7 +294,9 @@ built. The screen timing stayed within the plan, and the write-headroom finding 
      - medium
      - The boost fires at 1.8 ns and the wordline opens at 2.0 ns, the pulse is 0.26 ns,
        and the far-slice sweep runs with the macro run's tolerances. The datasheet gives
-       the ladder's width, so that a tester sets the pulse to a few picoseconds.
+       the ladder's width, so that a tester sets the pulse to a few picoseconds. The
+       rebalanced cell moved the pulse to 0.23 ns, and finding L2 shows that no tester
+       can hold it, so the level-driven screen replaces it.
      - screen bench at ss_cold
    * - S3
      - At ff_hot the far cell was the hardest to write of every locked corner, not the
@@ -509,11 +514,8 @@ Review after the grid rebalance
 The rebalanced design was read at review, run at held-out points of the PVT grid and
 from a fresh clone with an empty HOME, and timed in a clean-clone CI run limited to two
 cores. The changed plan was then worked through by a reviewer who saw only the
-specification and the plan (M findings). The rows below are the findings that concern
-the sign-off's cost and the first command. The others (L1 to L6, L9, M1 and M3 to M5:
-the pooled records, the level-driven screen, the boost window with a fighting cell, the
-device scan, the model's failure probability and the passives of the worst-point rows)
-are not closed yet, and come with the write tail and the screen.
+specification and the plan (M findings). L2, M4 and M5 concern the margin screen and are
+covered by the level-driven screen, which comes after the write tail.
 
 .. list-table::
    :header-rows: 1

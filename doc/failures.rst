@@ -417,3 +417,20 @@ the code-0 level about 0.75 ns after fire and reaching +283 mV when the footers 
 last 1.1 ns of the window the boost left such a cell worse off than a plain driver. nbl_en
 is now 0.5 ns wide, so the footers are back on 0.61 ns after fire, and the held cell's
 bitline stays 31.2 mV below its code-0 level at the default code at that point.
+
+Device that the voltage row did not list
+----------------------------------------
+
+The nbl bench took its largest terminal voltage from a list of device pairs written into
+the deck: the write driver's pull-downs and pull-ups, the precharge, the footer and the
+pass gates on the boosted column. Scanning every device that ngspice listed in the same
+run at ff, 1.32 V, -40 C, code 7 found a larger one, 1590.0 mV across xng2a, the we_en
+device of the write driver's data NAND, against the row's 1586.1 mV. The NAND had we_en
+next to its output and the data input next to vss, so its stack node floated near ground
+while we_en was low, and a falling d kicked it to -271 mV. Putting we_en next to vss alone
+moved the kick to the falling we_en edge of the other NAND (-258 mV, 1592.6 mV across its
+data device). The two NANDs now share their we_en devices at one stack node, which the
+data device that is on ties to a high output, and the node dips only to -60.6 mV as we_en
+falls. The bench now lists every transistor of the run from ngspice's flattened deck and
+scans all six terminal pairs (tools/device_scan.py), and its largest voltage is VGS of the
+bitline pull-down, 1586.0 mV (nbl bench at ff_hot and -40 C, commit a2130c8).

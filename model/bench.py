@@ -43,7 +43,7 @@ def far_slice(corner, code):
         raise SimulationError(f"the far-slice search failed; see {log}")
     found = re.findall(r"^far_margin_mv\s*=\s*(\S+)", text, re.M)
     if len(found) != 1:
-        raise SimulationError(f"the far-slice search printed no margin (no bracket, or not closed to 5 mV); see {log}")
+        raise SimulationError(f"the far-slice search printed no margin (no bracket, or not closed); see {log}")
     level = re.findall(r"^far_level_mv\s*=\s*(\S+)", text, re.M)
     if len(level) != 1:
         raise SimulationError(f"the far slice printed no level at the default code; see {log}")
@@ -80,7 +80,7 @@ def main():
     progress(f"model margin {1000 * margin:.1f} mV ({branch} level), level {1000 * peak:.1f} mV at code {code}")
 
     # spread the bitcell under mismatch
-    spread = mismatch.spread(corner, params, margin - peak, progress)
+    spread = mismatch.spread(corner, params, code, progress)
 
     # search the transistor margin and take the transistor level
     progress("far-slice margin search and level at the default code")
@@ -101,6 +101,8 @@ def main():
         "c_column_ff": 1e15 * params["c_column"],
         "window_ns": 1e9 * (params["t_off"] - params["t_on"]),
         "boost_time_ns": 1e9 * params["t_plate"],
+        "nbl_off_ns": 1e9 * params["t_nbl_off"],
+        "fighting_pct": 100 * spread["fighting_share"],
         "write_headroom_mv": 1000 * spread["write_mean"],
         "write_sigma_mv": 1000 * spread["write_sigma"],
         "read_snm_mv": 1000 * spread["read_mean"],
@@ -114,6 +116,14 @@ def main():
         "read_fail_cell_log10": spread["read_log_cell"],
         "read_fail_array_log10": spread["read_log_array"],
     }
+
+    # A nominal cell that the held level never writes has no held flip time, and where the
+    # footers let go before any cell can flip, every cell fights and no shift bounds them.
+    flip = boost.held_flip(0.0, params)
+    if np.isfinite(flip):
+        figures["held_flip_ns"] = 1e9 * (flip - params["t_on"])
+    if np.isfinite(spread["fight_shift"]):
+        figures["fight_shift_mv"] = 1000 * spread["fight_shift"]
 
     # print every figure
     for name, value in figures.items():

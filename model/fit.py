@@ -10,6 +10,7 @@ from .spice import SimulationError, number, simulate
 RAMP_V = 0.2
 COLUMN_CELLS = 16
 OVERDRIVES = (0.003, 0.008, 0.015, 0.03, 0.05, 0.08, 0.12, 0.18, 0.26)
+HELD_SPAN = 1.5e-9
 BOOSTED_NVSS = -0.25
 CELL_START = 0.03
 CELL_STEP = 0.025
@@ -65,17 +66,17 @@ def boost(corner, c_column):
     swings = [round(corner.vdd * share, 4) for share in (0.5, 1.0)]
     banks = "\n".join(f"xbank{k} nvss{k} foot plate0 plate1 plate2 0 0 boost_bank\ncbl{k} nvss{k} 0 {c_column:.4e}"
                       for k in range(COLUMN_CELLS))
-    rows = np.array(one(simulate(corner, "boost", banks=banks, swings=" ".join(map(str, swings))), "boost", 12))
+    rows = np.array(one(simulate(corner, "boost", banks=banks, swings=" ".join(map(str, swings))), "boost", 13))
     vbst, t_plate, edge = rows[:, 0], rows[:, 1], rows[:, 2]
     plate_swing = np.column_stack([rows[:, 3] - rows[:, 4], rows[:, 5] - rows[:, 6], rows[:, 7] - rows[:, 8]])
-    t_foot, t_return, foot_step = rows[-1, 9], rows[-1, 10], rows[-1, 11]
+    t_foot, t_return, foot_step, t_nbl_off = rows[-1, 9], rows[-1, 10], rows[-1, 11], rows[-1, 12]
     if not t_plate[-1] > t_foot or not t_return > t_plate[-1]:
         raise SimulationError("block boost gave no footer window around the plate edge")
 
     # fit the swing against vbst, a straight line through both runs
     gain, offset = np.polyfit(vbst, plate_swing.mean(axis=1), 1)
     return {"t_plate": float(t_plate[-1]), "plate_edge": float(edge[-1]),
-            "t_foot": float(t_foot), "t_return": float(t_return), "foot_step": float(foot_step),
+            "t_foot": float(t_foot), "t_return": float(t_return), "foot_step": float(foot_step), "t_nbl_off": float(t_nbl_off),
             "swing_gain": float(gain), "swing_offset": float(offset),
             "plate_swing_full": [float(value) for value in plate_swing[-1]]}
 
@@ -212,10 +213,38 @@ def stepped_flips(corner, params, start_level):
                 step_start * 1e9, params["plate_edge"] * 1e9, t_ref, stop)
 
 
+def held_flips(corner, params):
+    """Flip time of the far cell behind the footer-held write path, against a shift of its trip"""
+    # full wordline ramp from its 10-90% rise, at the far row's own time after the phases
+    rise = params["wl_rise"] / 0.8
+    wl_start = params["t_on"] - rise / 2
+    stop = (params["t_on"] + HELD_SPAN) * 1e9
+
+    # step up from the shift that puts the trip at the far end's held level, the driver's level and the wire's drop
+    fight = np.interp(params["v_pre"], params["fight_level"], params["fight_current"])
+    held = params["v_pre"] + COLUMN_CELLS * params["r_wire"] * fight - params["v_trip"]
+    shifts = [held + step for step in OVERDRIVES[1:6]]
+    rest = params["c_column"] - params["c_driver"] - params["c_precharge"] - params["c_cell_bl"]
+    rows = simulate(corner, "held", shifts=" ".join(f"{shift:.4f}" for shift in shifts),
+                    r_column=f"{COLUMN_CELLS * params['r_wire']:.3f}", c_rest=f"{rest:.4e}",
+                    wl_start=f"{wl_start * 1e9:.4f}", wl_end=f"{(wl_start + rise) * 1e9:.4f}",
+                    t_ref=f"{params['t_on']:.4e}", stop=f"{stop:.3f}")
+    if "held" not in rows or any(len(row) < 2 for row in rows["held"]):
+        raise SimulationError("block held printed no flip rows, or short ones")
+    flipped = np.array([[number(row[0]), number(row[1])] for row in rows["held"] if row[1] != "none"])
+    if len(flipped) < 4:
+        raise SimulationError(f"block held flipped the cell at only {len(flipped)} shifts")
+
+    # the saddle law in the shift, t = t_start + k / sqrt(shift - shift_held)
+    law = fit_flip(-flipped[:, 0], flipped[:, 1], -held)
+    return {"held_table": (flipped[:, 0], flipped[:, 1]),
+            "held_law": {"shift": -law["v_trip"], "t_start": law["t_start"], "k": law["k"], "residual": law["residual"]}}
+
+
 def gather(corner, progress=print):
     """Model parameters at one corner"""
     # Import here, because write.py imports this module.
-    from .write import flat_margin, pre_boost_level
+    from .write import pre_boost_level
 
     params = {"vdd": corner.vdd, "r_wire": bitline_resistance(corner)}
     progress("wordline driver into the far row")
@@ -232,13 +261,17 @@ def gather(corner, progress=print):
     params["v_pre"] = pre_boost_level(params)
     progress("far cell current, held and written")
     params |= far_cell(corner, params)
+    progress("far cell flip time behind the held footer, trip moved")
+    params |= held_flips(corner, params)
     progress("bitcell flip time, level held")
     params["flat_table"] = flat_flips(corner, params)
     params["flat_law"] = fit_flip(*params["flat_table"][:2], params["v_trip"])
-    if flat_margin(params) < params["v_pre"]:
-        progress("bitcell flip time, level stepped by the boost")
-        params["step_table"] = stepped_flips(corner, params, params["v_pre"])
-        params["step_law"] = fit_passage(*params["step_table"][:2], params["v_trip"], params["v_pre"])
+
+    # The stepped flips start from a held cell, as a mismatch draw too weak for the pre-boost level is.
+    progress("bitcell flip time, level stepped by the boost")
+    start = max(params["v_pre"], params["v_trip"] + CELL_START)
+    params["step_table"] = stepped_flips(corner, params, start)
+    params["step_law"] = fit_passage(*params["step_table"][:2], params["v_trip"], start)
     return params
 
 

@@ -5,12 +5,17 @@ import re
 import numpy as np
 from scipy.stats import norm
 
+from .boost import boost_level, fight_shift
 from .spice import SimulationError, simulate, simulate_data
+from .write import boosted_margin, flat_margin
 
 SEED = 1
 CELLS = 48
 ARRAY_BITS = 256
 OFFSET_STEP = 0.002
+SPREAD_SIGMAS = 7.0
+SPREAD_POINTS = 281
+BOOSTED_POINTS = 6
 
 # The bitline falls by 4 mV/ns, so each cell flips within a few mV of its static trip, and that lag
 # is nearly the same for every cell and for the nominal one.
@@ -121,21 +126,78 @@ def failure(mean, sigma, bits=ARRAY_BITS):
     return log_cell / np.log(10), log_array / np.log(10)
 
 
-def spread(corner, params, headroom, progress=print):
+def shifted(params, shift):
+    """Parameters of a far cell whose write trip lies a shift above the nominal cell's"""
+    # the trip and the flip laws move, and the cell's currents at a given level stay
+    moved = params | {"v_trip": params["v_trip"] + shift}
+    for key in ("flat_law", "step_law"):
+        moved[key] = params[key] | {"v_trip": params[key]["v_trip"] + shift}
+    moved["held_law"] = params["held_law"] | {"shift": params["held_law"]["shift"] - shift}
+    return moved
+
+
+def sample_margins(params, shifts, points=BOOSTED_POINTS):
+    """Extended write margin of far cells whose write trips are moved by shifts"""
+    shifts = np.asarray(shifts, dtype=float)
+
+    # the held-level margin, while the pre-boost level writes the cell
+    flat = np.array([flat_margin(shifted(params, shift)) for shift in shifts])
+    boosted = flat < params["v_pre"]
+    if not boosted.any():
+        return flat
+
+    # The boosted margin is taken at a few shifts and straight between them, because each
+    # takes about half a second.
+    knots = np.linspace(shifts[boosted].min(), shifts[boosted].max(), points)
+    margins = [boosted_margin(shifted(params, knot)) for knot in knots]
+    return np.where(boosted, np.interp(shifts, knots, margins), flat)
+
+
+def headroom(params, code, shifts):
+    """Write headroom at a code of far cells whose write trips are moved by shifts"""
+    # headroom = margin(shift) - level(shift), each cell lifting its level by its own fight
+    lowest, _ = boost_level(code, params["vdd"], params, shifts)
+    return sample_margins(params, shifts) - lowest
+
+
+def gaussian_moments(values, sigmas):
+    """Mean and sigma of a figure over a Gaussian spread, from its values at points a number of sigmas out"""
+    weights = norm.pdf(sigmas)
+    weights /= weights.sum()
+    mean = float(np.sum(weights * values))
+    return mean, float(np.sqrt(np.sum(weights * (values - mean) ** 2)))
+
+
+def spread(corner, params, code, progress=print):
     """Write headroom and read margin over the mismatch draws, with their tails"""
     header = mismatch_header(corner)
     progress(f"bitcell write trip, {CELLS} cells under mismatch and one nominal")
     trips = write_trips(corner, header, params["v_trip"], CELLS)
     nominal = write_trips(corner, corner.header, params["v_trip"], 1)[0]
-    # headroom of each cell = nominal headroom + its trip - the nominal trip
-    headrooms = headroom + trips - nominal
+    shifts = trips - nominal
+    shift_mean, shift_sigma = float(shifts.mean()), float(shifts.std(ddof=1))
+
+    # The headroom does not follow the trip one for one, because a cell still fighting when
+    # the footers let go lifts its own level. Its mean and sigma are taken over the Gaussian
+    # spread of the trip, and the draws are kept for the record.
+    sigmas = np.linspace(-SPREAD_SIGMAS, SPREAD_SIGMAS, SPREAD_POINTS)
+    both = headroom(params, code, np.concatenate([shift_mean + shift_sigma * sigmas, shifts]))
+    curve, draws = both[:SPREAD_POINTS], both[SPREAD_POINTS:]
+    fight = fight_shift(params)
+    progress(f"write headroom over the trip spread, {100 * norm.cdf(fight, shift_mean, shift_sigma):.1f}% of cells "
+             f"still fighting at fire, {int((shifts < fight).sum())} of the {CELLS} draws")
+
     progress(f"bitcell read butterfly, {CELLS} cells under mismatch")
     margins = read_margins(corner, header, CELLS)
 
     # take the mean, sigma and tail of each figure
-    result = {"write_trip_nominal": float(nominal), "write_trips": trips.tolist(), "read_margins": margins.tolist()}
-    for name, values in (("write", headrooms), ("read", margins)):
-        mean, sigma = float(values.mean()), float(values.std(ddof=1))
+    result = {"write_trip_nominal": float(nominal), "write_trips": trips.tolist(), "read_margins": margins.tolist(),
+              "shift_mean": shift_mean, "shift_sigma": shift_sigma, "fight_shift": float(fight),
+              "fighting_share": float(norm.cdf(fight, shift_mean, shift_sigma)),
+              "fighting_draws": int((shifts < fight).sum()), "write_draws": draws.tolist(),
+              "write_curve": {"sigmas": sigmas.tolist(), "headrooms": curve.tolist()}}
+    moments = {"write": gaussian_moments(curve, sigmas), "read": (float(margins.mean()), float(margins.std(ddof=1)))}
+    for name, (mean, sigma) in moments.items():
         log_cell, log_array = failure(mean, sigma)
         result |= {f"{name}_mean": mean, f"{name}_sigma": sigma, f"{name}_log_cell": log_cell, f"{name}_log_array": log_array}
     return result

@@ -67,7 +67,7 @@ def commits(peak, params, step=0.5e-12):
 
     peak = np.asarray(peak, dtype=float)
     first = table_current(peak, params["step_table"], "start")
-    state = np.full(peak.shape, -np.sqrt(law["rate"] * max(law["v_held"] - law["v_trip"], 0.0)))
+    state = np.full(peak.shape, -np.sqrt(law["rate"] * max(params["v_pre"] - law["v_trip"], 0.0)))
     lift = np.zeros(peak.shape)
     done = np.zeros(peak.shape, dtype=bool)
     for _ in range(int(available / step)):

@@ -32,7 +32,7 @@ xdriver fire pre_n code0 code1 code2 foot plate0 plate1 plate2 vbst vdd 0 boost_
 .tran 10p 5.2n
 
 .control
-save v(foot) v(plate0) v(plate1) v(plate2) v(nvss0)
+save v(nbl_en) v(foot) v(plate0) v(plate1) v(plate2) v(nvss0)
 foreach swing {swings}
   alter vbst dc = $swing
   tran 10p 5.2n
@@ -41,6 +41,7 @@ foreach swing {swings}
   meas tran t_plate when v(plate2)=$&level fall=1
   meas tran t_foot when v(foot)=$&half fall=1
   meas tran t_return when v(foot)=$&half rise=1
+  meas tran t_nbl_off when v(nbl_en)=$&half fall=1
   meas tran top0 find v(plate0) at=1.5n
   meas tran top1 find v(plate1) at=1.5n
   meas tran top2 find v(plate2) at=1.5n
@@ -55,7 +56,7 @@ foreach swing {swings}
   * nvss after the footers' own turn-off step, before the plates move
   let t_quiet = (t_foot + t_start) / 2
   meas tran foot_step find v(nvss0) at=$&t_quiet
-  echo block boost $swing $&t_plate $&edge $&top0 $&low0 $&top1 $&low1 $&top2 $&low2 $&t_foot $&t_return $&foot_step
+  echo block boost $swing $&t_plate $&edge $&top0 $&low0 $&top1 $&low1 $&top2 $&low2 $&t_foot $&t_return $&foot_step $&t_nbl_off
 end
 .endc
 .end

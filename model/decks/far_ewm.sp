@@ -21,7 +21,7 @@ vwe_s we_s 0 pwl(0 0 0.15n 0 0.25n {{vdd}})
 xd_drv  d  d_s  vdd 0 sg13g2_buf_2
 xwe_drv we we_s vdd 0 sg13g2_buf_2
 
-* strongest code
+* boost code, set by the search below
 vcode0_s code0_s 0 {{vdd}}
 vcode1_s code1_s 0 {{vdd}}
 vcode2_s code2_s 0 {{vdd}}
@@ -39,7 +39,10 @@ xslice bl blb d we pre_n wl_en nbl_en code0 code1 code2 vbst vfoot vdd 0 far_sli
 .csparam knob_strong={knob_strong}
 .csparam knob_weak={knob_weak}
 .csparam code_default={code}
-.option reltol=1e-3
+* Gear integration stopped with "timestep too small" on pre_n at 0.34 ns in the first search
+* transient (model bench at sf, 1.32 V, 125 C, with the write driver's NANDs sharing their
+* we_en devices). The ewm bench runs its search with these options for the same failure.
+.option reltol=1e-3 method=trap rshunt=1e12
 .tran 10p 5.2n 0 40p
 
 .control
@@ -51,6 +54,7 @@ let vfoot_top = 0.4
 let halvings = 7
 let tries = 12
 let resolution = 0.005
+let knob_step = 1 / 256
 let half = supply / 2
 let tenth = supply / 10
 
@@ -79,14 +83,23 @@ while done = 0
   end
 
   * apply it to the bank pins
+  * Levels above ground run at code 0, so that the footers hold nvss at vfoot for the whole
+  * pulse, as in the ewm bench. At code 7 they let go at fire, and the far cell's fight moved
+  * the fs_hot margin from 276.4 to 266.1 mV (model bench at fs_hot).
   if knob lt 0
     let vbst_level = -knob * vbst_top
     alter vbst dc = $&vbst_level
     alter vfoot dc = 0
+    alter vcode0_s dc = $&supply
+    alter vcode1_s dc = $&supply
+    alter vcode2_s dc = $&supply
   else
     let vfoot_level = knob * vfoot_top
     alter vbst dc = 0
     alter vfoot dc = $&vfoot_level
+    alter vcode0_s dc = 0
+    alter vcode1_s dc = 0
+    alter vcode2_s dc = 0
   end
 
   * simulate and judge the far cell
@@ -129,7 +142,14 @@ while done = 0
     let seen_fail = 1
   end
   if seen_pass * seen_fail
+    * A written cell pulls the bitline down, so the two sides' levels can stay a few
+    * millivolts apart however close the settings (model bench at ff_hot: 6.4 mV at a knob
+    * step of 1/2048).
+    * A knob step of 1/256 also closes the search, as in the ewm bench.
     if fail_level - pass_level le resolution
+      let closed = 1
+    end
+    if abs(knob_fail - knob_pass) le knob_step
       let closed = 1
     end
   end
@@ -164,7 +184,7 @@ if bracketed * closed
   let far_fail_mv = 1000 * fail_level
   print far_margin_mv far_fail_mv
 else
-  echo no figure: the search found no bracket or did not close to 5 mV
+  echo no figure: the search found no bracket or did not close
 end
 .endc
 .end
