@@ -11,7 +11,9 @@ drawn tile (capacitance only), and the periphery is simulated from its schematic
 estimated wire loads, so a transistor figure is marked "extracted bitcell". Model figures
 come from the numpy and scipy model (model/), whose parameters are fitted to block runs
 at the same corner. Unless a line says otherwise, the transistor figures are those of the
-clean-clone CI run of ``signoff run`` that the README names (commit 781829e).
+clean-clone CI run of ``signoff run`` on commit 59e6df3 that the README describes. That run
+met 27 of the macro's 28 rows, and its pattern run at sf_cold stopped before its end, so
+the function row has no figure at sf_cold in that run.
 
 Operation
 ---------
@@ -212,7 +214,7 @@ to 3. The whole ladder lies within 20 ps of pulse width, so the tester must plac
 wl_en edges to a few picoseconds, and a code reported by the screen is a relative measure
 of the far word's write strength, not an absolute one. The screen bench runs the
 sequencer on the macro and the far-slice sweep at the same timing. It gives code 3 on both
-in the CI run of commit 489af11. The macro gave code 4 with the kit registers, so one
+in the CI run of commit 59e6df3. The macro gave code 4 with the kit registers, so one
 code moves with the clock path's timing, and the specification allows one code.
 
 Measured figures
@@ -227,50 +229,52 @@ Measured figures
      - Source and run
    * - checkerboard and inverse in march order, 256 cells
      - 0 bits
-     - 0 bits at every corner, and at 150 MHz at ss_cold
+     - 0 bits at tt, ss_cold, ff_hot and fs_hot, and at 150 MHz at ss_cold; see the README
+       for sf_cold
      - extracted bitcell, pattern on the macro
    * - read access, far word and bit
      - 4.5 ns
-     - 3.38 ns (ss_cold, -40 C), 2.86 to 3.38 ns over the corners
+     - 3.37 ns (ss_cold, -40 C), 2.86 to 3.37 ns over the corners
      - extracted bitcell, read on the read slice, -40 and 125 C
    * - far-cell write, default code 6
      - 3.0 ns
-     - 0.33 ns (sf_cold, 125 C), 0.12 to 0.33 ns over the corners; 0.40 ns at sf, 1.32 V,
+     - 0.32 ns (sf_cold, 125 C), 0.12 to 0.32 ns over the corners; 0.39 ns at sf, 1.32 V,
        125 C
      - extracted bitcell, write on the far slice, -40 and 125 C
    * - bitline low level at code 7
      - -350 mV or higher
      - -248.5 mV (ff_hot), -255.4 mV (ff, 1.32 V, -40 C)
      - extracted bitcell, nbl on the far slice
-   * - largest device terminal voltage at code 7
+   * - largest terminal voltage of any transistor, codes 0 and 7
      - 1.6 V (kit rating)
-     - 1.586 V (ff, 1.32 V, -40 C), 1.583 V (ff_hot)
+     - 1.586 V (ff, 1.32 V, -40 C, code 7), 1.583 V (ff_hot, code 7)
      - extracted bitcell, nbl on the far slice
    * - written bitline when the far wordline falls, code 7
      - 0 mV or lower
-     - -2.5 mV (ff_hot)
+     - -2.4 mV (ff_hot)
      - extracted bitcell, nbl on the far slice
    * - unselected high-node dip at code 7
      - 150 mV
-     - 9.1 mV (ff_hot)
+     - 9.4 mV (ff_hot)
      - extracted bitcell, nbl on the far slice
    * - NBL headroom, 30 samples
      - 80 mV (mean - 3 sigma)
-     - 320.4 mV (ss_cold), 282.5 mV (sf_cold)
-     - extracted bitcell, ewm on the far slice, clean-clone CI run of commit 367ab90 (see
-       the README)
+     - 321.2 mV (ss_cold), 283.8 mV (sf_cold)
+     - extracted bitcell, ewm on the far slice
    * - NBL headroom at sf, 1.32 V, 125 C
      - 80 mV
-     - 289.1 mV nominal; 176.6 mV at mean - 3 sigma of 30 samples (290.6 mV mean,
-       38.0 mV sigma, ``make records``)
-     - extracted bitcell, ewm on the far slice
+     - 289.9 mV nominal; 106.6 mV at mean - 3 sigma of 90 pooled fresh samples (273.7 mV
+       mean, 55.7 mV sigma), not met against the 110 mV target of the pooled records
+     - extracted bitcell, ewm on the far slice; pooled records of ``make records`` on
+       commit a2130c8 (doc/records.rst)
    * - read static noise margin at 1.08 V, 30 samples
      - 100 mV (mean - 3 sigma)
-     - 175.6 mV at fs_hot (203.8 mV mean, 9.4 mV sigma), the lower of ff_hot and fs_hot
+     - 175.6 mV at fs_hot, the lower of ff_hot and fs_hot; 175.3 mV over 90 pooled fresh
+       samples at fs_hot (doc/records.rst)
      - extracted bitcell, snm on the tile
    * - supply power, alternating writes and reads
      - 600 uW
-     - 338.0 uW (tt)
+     - 343.0 uW (tt)
      - extracted bitcell, power on the macro
    * - weakest passing code of the screen, sequencer against transistors
      - within 1 code
@@ -279,11 +283,11 @@ Measured figures
        sweep)
    * - model extended write margin against transistors
      - 40 mV
-     - 9.3 mV (ff_hot), 0.2 to 9.3 mV over the corners
+     - 13.8 mV (ss_cold), 0.2 to 13.8 mV over the corners
      - model against the far slice (extracted bitcell), model bench
    * - model boost level at code 6 against transistors
      - 30 mV
-     - 6.6 mV (ss_cold), 0.6 to 6.6 mV over the corners
+     - 8.6 mV (sf_cold), 4.1 to 8.6 mV over the corners
      - model against the far slice (extracted bitcell), model bench
    * - screen sequencer checks, unknown outputs after reset
      - 0 and 0
@@ -299,6 +303,10 @@ Measured figures
      - 10.3 uA (ff_hot), not met
      - extracted bitcell, leak on the macro
 
+The figures at sf, 1.32 V, 125 C run on the sf_cold corner with its supply and
+temperature moved, so they take sf_cold's passives (res wcs, cap bcs), while that point of
+the grid has res bcs and cap wcs.
+
 Model figures
 -------------
 
@@ -308,9 +316,12 @@ boost level as the driver swing times the selected share of the bank over the wh
 capacitance, lifted during the pulse by the far cell's own current (the held cell's until
 it flips, the written cell's after it) and the unselected pass gates' leakage. Its
 parameters come from block runs that the model bench makes at each corner, and the
-far-slice margin and level are never among them. The table gives the model bench's
+far-slice margin and level are never among them. A far cell that has not flipped when
+the footers let go takes the lifted level: a block run of the far cell behind the held
+footer, with its write trip moved, gives each mismatch sample's flip time, so the
+headroom's spread has the tail of the cells still fighting at fire. The table gives the model bench's
 figures at every corner at the default code (``make plots``, model runs under
-build/plots/model/ of commit 781829e, nominal).
+build/plots/model/ of commit 59e6df3, nominal).
 
 .. list-table::
    :header-rows: 1
@@ -322,29 +333,35 @@ build/plots/model/ of commit 781829e, nominal).
      - Code 6 level, far slice (mV)
    * - tt
      - 236.4
-     - 236.2
-     - -196.5
-     - -202.7
+     - 224.7
+     - -196.3
+     - -202.5
    * - ss_cold
      - 204.3
-     - 197.2
-     - -173.5
+     - 190.5
+     - -173.6
      - -179.5
    * - sf_cold
      - 157.6
-     - 149.1
-     - -174.3
+     - 157.4
+     - -174.5
      - -180.5
    * - ff_hot
      - 178.8
-     - 188.1
+     - 189.2
      - -218.2
      - -220.4
    * - fs_hot
      - 287.7
-     - 282.0
-     - -176.9
+     - 276.4
+     - -177.0
      - -181.4
+
+The model's write failure probability of one far cell is 6.4e-59 at tt, 1.7e-50 at
+ss_cold, 2.0e-39 at ff_hot, 8.9e-34 at sf_cold and 2.8e-76 at fs_hot, and 1.5e-6 at sf,
+1.32 V, 125 C (3.7e-4 for the 256-bit array), where the Gaussian fit to the pooled
+transistor records gives 4.5e-7 (model records document, ``make model-records`` on
+commit 59e6df3).
 
 The far-slice levels in this table are those of the code_levels bench. The sign-off holds
 the model's margin within 40 mV and its level within 30 mV of the far slice at every
@@ -356,13 +373,14 @@ Gate-oxide stress
 -----------------
 
 During a boosted write, a device with one terminal at vdd and another on the boosted
-nodes sees vdd plus the boost. These are the write driver's pull-downs and pull-ups, the
-precharge and equaliser devices, the footer, the selected cell's pass gates and the
-written cell's own devices. The kit's low-voltage model cards rate every terminal pair
-(VGS, VGD, VGB, VDS, VDB, VSB) at 1.6 V. The nbl bench prints the largest voltage across
-any of these pairs at code 7, and the ballast is sized so that it stays within 1.6 V at
-every point of the PVT grid. The deepest point is fast, 1.32 V, -40 C with the largest
-capacitor.
+nodes sees vdd plus the boost. The kit's low-voltage model cards rate every terminal pair
+(VGS, VGD, VGB, VDS, VDB, VSB) at 1.6 V. The nbl bench lists every transistor of its deck
+from ngspice's flattened netlist (653 in the far slice, its drivers and the bench's buffers) and takes
+the largest of the six pairs over the whole run, with the device, pair and time. The row
+device_voltage holds it to 1.6 V at ff_hot at -40 and 125 C, at code 0 and code 7, and the
+ballast is sized so that code 7 stays within it over the PVT grid. The deepest point is
+fast, 1.32 V, -40 C with the largest capacitor, and the largest voltage is VGS of the
+write driver's bitline pull-down as the boost lands.
 
 .. list-table::
    :header-rows: 1
@@ -371,33 +389,51 @@ capacitor.
      - Lowest bitline (mV)
      - Lowest nvss (mV)
      - Largest terminal voltage (mV)
+     - Device and pair
      - Time with nvss below -50 mV in each write (ns)
-     - Run
    * - ff, 1.32 V, 125 C, code 7
      - -248.5
      - -264.8
-     - 1582.8
-     - 1.84
-     - extracted bitcell, nbl at ff_hot
+     - 1582.7
+     - bitline pull-down, VGS
+     - 0.51
    * - ff, 1.32 V, -40 C, code 7
      - -255.4
-     - -268.2
-     - 1586.1
-     - 1.81
-     - extracted bitcell, nbl at ff_hot with temp = -40
+     - -268.1
+     - 1586.0
+     - bitline pull-down, VGS
+     - 0.49
+   * - ff, 1.32 V, 125 C, code 0
+     - -4.7
+     - -0.9
+     - 1495.1
+     - boost driver's plate-hold stack, VDS
+     - 0
+   * - ff, 1.32 V, -40 C, code 0
+     - -5.8
+     - -1.0
+     - 1576.4
+     - boost driver's plate-hold stack, VDS
+     - 0
 
-These runs were made with ``signoff sim signoff/gaiter_bitline.toml nbl --corner ff_hot``
-(and ``--at temp=-40``) on commit 019b9dd. The sign-off holds the largest terminal voltage
-to 1.6 V at both temperatures (row device_voltage). The stress lasts from the boost edge
-until the footers turn back on when nbl_en falls. At the default code it is about one
-code step (about 35 mV) lower.
+These are the nbl runs of the clean-clone CI run of commit 59e6df3 (extracted bitcell,
+schematic periphery). At code 0 the largest voltage is in the boost driver's plate-hold
+gate, whose series node is kicked above vdd when pre_n rises, not on a boosted node.
+
+The stress lasts from the boost edge until the footers turn back on after nbl_en falls.
+
+Writes at code 7 keep every transistor within 1.6 V up to a supply of 1.331 V at ff,
+-40 C (nbl bench: 1598.1 mV at 1.330 V, 1599.3 mV at 1.331 V, 1600.5 mV at 1.332 V, commit
+59e6df3), so 1.33 V is the absolute maximum supply for writes at code 7. The specified
+range ends at 1.32 V.
 
 Standby leakage
 ---------------
 
 With the clock stopped low, precharge on and every enable low, the macro draws 10.3 uA at
-ff_hot (leak bench on the macro, extracted bitcell, CI run of commit 489af11). The stretch limit of 1 uA is not met.
-A block-by-block run at the same corner (``make leak-blocks`` on commit 489af11,
+ff_hot (leak bench on the macro, extracted bitcell, CI run of commit 59e6df3). The stretch
+limit of 1 uA is not met.
+A block-by-block run at the same corner (``make leak-blocks`` on commit 59e6df3,
 extracted bitcell and schematic blocks) shows where it goes.
 
 .. list-table::
@@ -434,7 +470,7 @@ cells, which this design does not have.
 Plots
 -----
 
-The plots are made by tools/plot_datasheet.py (``make plots``, run on commit 781829e), which runs every bench
+The plots are made by tools/plot_datasheet.py (``make plots``, run on commit 59e6df3), which runs every bench
 through signoff at the corners named and reads the figures from its summary lines. The
 layout plots are made by ``make layout-plots``.
 
@@ -450,7 +486,7 @@ is back at ground before the wordline falls.
 
 Code 7 at ff_hot (nbl bench on the far slice, extracted bitcell). The far cell flips
 before the boost, and the written bitline reaches -248 mV. The footers return at about
-3.9 ns, and the plates rise only after precharge starts, so their release bump (about
+2.6 ns, and the plates rise only after precharge starts, so their release bump (about
 0.1 V on nvss) comes after the wordline has fallen.
 
 .. image:: plots/butterfly_fs_hot.png
@@ -492,11 +528,14 @@ level, because the cell writes without the boost there. Seven codes lie within 2
 pulse width, so treat the screen's code as a relative measure and hold the tester's
 wl_en edges to a few picoseconds. The item is listed in signoff/pending.
 
-When a far cell fails to write and keeps fighting the written bitline, the footers hold
-the bitline at the driver's level, which is about +23 mV at sf, 1.32 V, 125 C at every
-code (crossings, far cell held unwritten). Before this release the bitline floated and
-rose to +0.28 to +0.40 V. The level can't be brought below ground by a grounded driver
-and is listed in signoff/pending.
+The pooled headroom record at the worst write point (sf, 1.32 V, 125 C) is 106.6 mV at
+mean - 3 sigma over 90 fresh samples, under its 110 mV target, because the far cells still
+fighting when the bank fires take a level about 70 mV shallower. A later fire reached
+114.7 mV on the same seeds (sizing notes) and awaits the whole sign-off. The model's
+failure probability there, 1.5e-6 a cell, is above the plan's 1e-6. As the footers let go
+at fire, and before the plates fall, a far cell that the boost has not written sees its
+bitline rise 3 to 21 mV above its code-0 level for about 50 ps. Each item is listed in
+signoff/pending.
 
 The standby leakage misses its stretch limit of 1 uA at ff_hot.
 

@@ -526,6 +526,99 @@ covered by the level-driven screen, which comes after the write tail.
      - Severity
      - Fix
      - Covering run
+   * - L1
+     - The headroom record at the worst write point (sf, 1.32 V, 125 C) flattered its own
+       tail. On the sign-off's seed 30 samples gave 176.6 mV at mean - 3 sigma (sigma 38.0
+       mV), but three fresh draws of 30 gave 84.2, 107.0 and 151.7 mV (113.6 mV pooled over
+       90, weakest sample 78.2 mV). 14 of the 90 were still fighting when the bank fired,
+       and their levels were up to 75 mV shallower than a written column's, so the
+       headroom fell faster than the margin. The cell had been chosen on the sign-off's
+       draw.
+     - high
+     - `make records` (tools/records.py) pools three fresh draws of 30 samples (seeds 21,
+       22 and 23, none of them the sign-off's) at the worst write point, ss_cold and
+       sf_cold, with the widest bracket, and counts the samples still fighting at fire
+       (the far cell's low node above half the supply as the footers let go).
+       On commit a2130c8 the pools give 106.6 mV at the worst write point (mean 273.7,
+       sigma 55.7, weakest 120.8 mV, 16 of 90 fighting at fire), 314.9 mV at ss_cold and
+       276.5 mV at sf_cold, with no sample fighting at fire at either cold point. The worst
+       point misses the 110 mV target by 3.4 mV, so records_headroom_pool is listed in
+       signoff/pending until the tail is shortened (see the sizing notes).
+     - doc/records.rst, `make records` on commit a2130c8
+   * - L2
+     - The margin screen measures a pulse width. At ss_cold the far cell writes without
+       the boost, so the screen shortens the wordline to 0.23 ns, and its answer moves by
+       one code per 2.5 ps of pulse, while on-chip shaping moves the pulse by about 20 ps.
+       At sf_cold every code passes, so such a die always reports code 0.
+     - high
+     - A level-driven screen through a vfoot test pin at the normal timing. Not closed: it
+       comes after the write tail, and screen_resolution stays in signoff/pending.
+     - the screen bench at the normal timing, when built
+   * - L3
+     - A far cell that the boost does not write lifts the floating nvss above the level
+       that code 0 holds. With the far cell held unwritten at sf, 1.32 V, 125 C, its
+       bitline sat at +45.6 mV at code 0, but at code 6 it dipped to -140 mV and rose to
+       +283 mV by the time the footers returned, 1.86 ns after fire. For the last
+       nanosecond of the window every code left such a cell worse off than a plain driver.
+     - medium
+     - nbl_en is 0.5 ns wide (1.8 to 2.3 ns), so the footers are back on 0.51 to 0.57 ns
+       after fire. The held cell's bitline then stays below its code-0 level from its
+       lowest point after fire until the footers are back on, at the default code and
+       code 7, at all 20 grid points and at tt, by at least 9.4 mV (ff, 1.32 V, -40 C). The
+       rise of 3 to 21 mV as the footers let go, before the plates fall, is listed in
+       signoff/pending (window_fire_rise). Codes 1 to 3 still rise above the code-0 level
+       for such a cell (up to 80, 50 and 23 mV), which the datasheet says.
+     - window bench: rows window_lift_worst_point and window_lift_slow in CI, the PVT grid
+       and codes 1 to 4 on commit a2130c8, and the pooled records' samples fighting at
+       fire
+   * - L4
+     - The device-voltage row missed the device nearest the rating. Of all 641 devices of
+       the nbl bench at ff, 1.32 V, -40 C, code 7, the largest was 1590.0 mV, VDS of the
+       write driver's data NAND (xng2a), whose stack node floated while we_en was low and
+       was kicked to -271 mV when d fell. The row's own figure was 1586.1 mV, and nothing
+       stated the supply at which code 7 crosses 1.6 V.
+     - medium
+     - The nbl bench lists every transistor from ngspice's own flattened deck (653 today)
+       and takes the largest of all six terminal pairs over the whole run
+       (tools/device_scan.py), with the device, pair and time printed. A stand-in with one
+       device over the limit, placed first and then last, and a listing with no
+       transistor are tested. The two data NANDs share their we_en devices next to vss,
+       so one data device always ties the stack node to a high output, and the largest
+       voltage is now VGS of the bitline pull-down, 1586.0 mV at ff, 1.32 V, -40 C. The
+       row runs at code 0 and code 7. Code 7 crosses 1.6 V at 1.3316 V at ff, -40 C, the
+       datasheet's absolute maximum supply for writes.
+     - nbl bench, row device_voltage at ff_hot at -40 and 125 C and codes 0 and 7, and
+       tests/test_nbl_bench.py and tests/test_device_scan.py
+   * - L5
+     - The model's failure probability at the worst write point was 2.3e-16 a far cell
+       (headroom 275.9 mV, sigma 34.0 mV), while a Gaussian fit to the 90 fresh transistor
+       samples (sigma 55.2 mV) gives about 2e-7: nine decades optimistic, because the
+       model held every sample's level at its nominal value.
+     - high
+     - A block run of the far cell behind the held footer (model/decks/held.sp), with its
+       write trip moved by a series source, gives its flip time against the shift, and
+       each sample's flip time enters the boost-level integration, so a cell not written
+       when the footers let go takes the lifted level. The model's headroom spread then
+       has the fighting tail. Against the pooled records of commit a2130c8 (mean 273.7,
+       sigma 55.7 mV, a Gaussian fit of 4.5e-7 a cell) the model gives 1.5e-6 a cell, 0.5 decade
+       pessimistic, and 3.7e-4 for the 256-bit array. That is over the plan's 1e-6 a cell,
+       which is listed in signoff/pending (model_write_fail).
+     - model records page (doc/model_records.rst, ``make model-records`` on commit 59e6df3)
+   * - L6
+     - The README quoted a sign-off run that had ended SIGNOFF FAIL, the fix was checked
+       with a partial run, and the chosen cell's figures stood in three or four sets.
+       The Fix column here had stale values, the fault figures named no commit, and one
+       circuit fault had moved a model figure only in an earlier release.
+     - medium
+     - The README and the datasheet take their sign-off figures from one clean-clone CI
+       run of commit 59e6df3, each figure once and with its run. That run met 27 of the
+       macro's 28 rows and ended SIGNOFF FAIL, because its pattern run at sf_cold stopped
+       with "Timestep too small" in cycle 46, so this finding is not closed. The Fix column says what
+       changed after each fix. The bank_unit_size fault moves the model's boost level on
+       this release: on a patched copy of commit 59e6df3 the model bench gives a code-6
+       level of -381.3 mV at ff_hot against -218.2 mV unpatched. model_level stays met
+       (28.5 mV), since the far slice's level moves with it.
+     - the README's results against the clean-clone CI run of commit 59e6df3
    * - L7
      - A clean-clone CI run of commit a85e1b9 with an empty HOME, limited to two cores,
        ended SIGNOFF PASS after 115.0 minutes and 227 CPU minutes, 5 minutes inside CI's
@@ -554,6 +647,22 @@ covered by the level-driven screen, which comes after the write tail.
        not printed, and it echoes what its stops print before the run starts.
      - ``make pattern`` on a fresh clone of commit 489af11 with an empty HOME, which printed
        the function_typical row alone (0 bits) and a log that opens with the progress notes
+   * - L9
+     - The rows at the worst write point run as sf_cold at 1.32 V and 125 C, so they take
+       the cold corner's passives (res wcs, cap bcs), while the grid point has res bcs
+       and cap wcs (far-cell flip 0.3957 against 0.3985 ns on commit a85e1b9).
+     - low
+     - The worst-point rows' about text and the configuration's comment name the
+       passives they use, and so does the datasheet.
+     - the rows headroom_worst_point, write_far_worst_point and window_lift_worst_point
+   * - M1
+     - The specification's headroom row is judged on the sign-off's 30 samples alone,
+       and three fresh draws at the worst write point spread by about 35 mV in mean - 3
+       sigma, more than the 30 mV guard band.
+     - high
+     - Pooled records of 90 fresh samples at the worst write point, ss_cold and sf_cold,
+       each held to 110 mV (see L1).
+     - doc/records.rst, `make records` on commit a2130c8
    * - M2
      - The one-clock mode adds about 250 devices (7%) to every macro run and self-timed
        slice rows, which would take the sign-off to about 256 CPU minutes, about 128
@@ -564,3 +673,33 @@ covered by the level-driven screen, which comes after the write tail.
        Not closed: the sign-off is over the budget before the one-clock mode is added
        (141.0 minutes and 280.0 CPU minutes on commit 367ab90).
      - 2-core clean-clone CI run of commit 367ab90, ci_cpu_budget in signoff/pending
+   * - M3
+     - A window sized on a held cell may be too long for real tail cells, whose 60 to 80
+       uA on about 200 fF would lift nvss at 0.3 to 0.4 V/ns and pass the code-0 level 0.6
+       to 0.7 ns after fire.
+     - medium
+     - The window is checked on the pooled samples still fighting at fire, at the default
+       code and code 7. At the worst write point all 16 of 90 such samples were written
+       by the boost, and their bitlines stayed at least 120.1 mV (default code) and 138.9
+       mV (code 7) below their code-0 levels until the footers were back on. A first look
+       at three other draws (seeds 31 to 33, 90 samples) with the earlier 1.9 ns window
+       found 17 fighting at fire, all written by the boost and staying 84 to 115 mV below
+       their code-0 levels until the footers were back at half the supply, so the held
+       cell sets the window.
+     - doc/records.rst; window bench rows in CI
+   * - M4
+     - vfoot can't be held by decoupling alone, and a one-column far slice sees about 9 mV
+       of vfoot droop where the macro sees about 60 mV.
+     - medium
+     - Covered by the level-driven screen, which comes after the write tail.
+     - the screen bench at the normal timing, when built
+   * - M5
+     - The screen's code range is too narrow at both ends: for a cell at its pass/fail
+       edge codes 1 and 2 are no stronger than code 0, and the weakest of 256 cells sits 3
+       to 5 codes below the nominal cell.
+     - medium
+     - The window fix makes no code weaker than code 0 for the default code and code 7,
+       but codes 1 to 3 still rise above the code-0 level for a cell that the boost does
+       not write at once (window bench). The screen level that puts the nominal far cell
+       at code 3, and the model's 256-cell draws, come with the level-driven screen.
+     - window bench with codes 1 to 4 on commit a2130c8; the screen bench when built

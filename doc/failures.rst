@@ -434,3 +434,18 @@ data device that is on ties to a high output, and the node dips only to -60.6 mV
 falls. The bench now lists every transistor of the run from ngspice's flattened deck and
 scans all six terminal pairs (tools/device_scan.py), and its largest voltage is VGS of the
 bitline pull-down, 1586.0 mV (nbl bench at ff_hot and -40 C, commit a2130c8).
+
+Pattern run at sf_cold stopped after the boost window was shortened
+-------------------------------------------------------------------
+
+The clean-clone CI run of commit 59e6df3, the first with nbl_en 0.5 ns wide and the write
+driver's shared NAND stack, stopped the pattern run at sf_cold with "Timestep too small" at
+453.0 ns, 3.0 ns into cycle 46 and just after the run's progress stop at 450 ns, on
+xpre_drv.net1, the internal node of the kit buffer in the bench that drives pre_n. The
+same node had stopped the ss_cold run at 373.1 ns with trtol 10, also about 3 ns into a
+cycle, when no phase input moves. The other four corners and the 150 MHz run gave 0 bits.
+The bench's solver settings were then tried on copies of commit 59e6df3. A 1 Tohm shunt
+on every node (rshunt 1e12, as in the margin search) stopped the ff_hot run in cycle 13
+(121.5 ns) before the sf_cold run had reached cycle 46, so it was dropped. A relative tolerance
+of 1.5e-3, and a gmin of 1e-11, were still running when this note was written. The row's
+stop is listed in signoff/pending.

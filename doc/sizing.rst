@@ -411,6 +411,76 @@ cell did not change between them (snm bench, 30 samples, 202.3 mV at fs_hot and
 26.0 mV sigma at sf_cold, so about one sample in eight needed the boost to write, and
 its weakest sample wrote at +0.2 mV and kept 128 mV of headroom at sf_cold.
 
+Shortening the write tail
+-------------------------
+
+The headroom's lower tail at the worst write point (sf, 1.32 V, 125 C) is set by the far
+cells still fighting when the bank fires. Their current lifts the floating nvss, so their
+level at the default code is about -150 mV against about -218 mV for a column whose cell
+was written before fire, and their headroom falls faster than their margin. The pooled
+records (``make records``, three fresh draws of 30 samples, doc/records.rst) hold the
+mean - 3 sigma of each pool to 110 mV. Each attempt below is pooled over the same seeds
+(21, 22 and 23), ewm bench at the worst write point with the widest bracket.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Samples
+     - Mean (mV)
+     - Sigma (mV)
+     - Mean - 3 sigma (mV)
+     - Weakest (mV)
+     - Fighting at fire
+   * - 0
+     - nbl_en 0.5 ns wide from 1.8 ns (commit a2130c8)
+     - 90
+     - 273.7
+     - 55.7
+     - 106.6
+     - 120.8
+     - 16
+   * - 1
+     - nbl_en 0.5 ns wide from 1.5 ns, an earlier fire
+     - 90
+     - 251.9
+     - 56.1
+     - 83.6
+     - 116.1
+     - 42
+   * - 2
+     - nbl_en 0.5 ns wide from 2.1 ns, a later fire
+     - 90
+     - 276.8
+     - 54.0
+     - 114.7
+     - 124.0
+     - 12
+
+Attempts 1 and 2 move nbl_en and keep its width, so the footers are back on the same
+time after fire. Each was run on a copy of commit a025591, whose circuits and benches
+are those of commit a2130c8, with only the pulse of benches/phases.spice changed.
+
+An earlier fire made the tail worse. At 1.5 ns fewer far cells have flipped by the time
+the footers let go, so 42 of the 90 samples were still fighting at fire against 16, and
+each of them took the lifted level. A later fire leaves the far cell more time to flip
+behind the plain driver: at 2.1 ns only 12 samples were still fighting, and the pool
+reached 114.7 mV. The samples still fighting are the weakest ones either way, so the
+weakest headroom moved by only 3 mV (120.8 to 124.0 mV), and the gain is in the number of
+samples that take the lifted level. With the later fire the held far cell's bitline
+stays below its code-0 level until the footers are back on at every point of the PVT
+grid (window bench, 9.5 mV below at ff, 1.32 V, -40 C), and the pools at ss_cold and
+sf_cold, on the same seeds, give 316.6 and 275.7 mV at mean - 3 sigma with no sample
+fighting at fire (314.9 and 276.5 mV at the released timing).
+
+Attempt 2 is not yet the design. It moves every write bench's timing, so it needs the
+whole sign-off before it replaces the released timing, and the miss stays listed in
+signoff/pending (records_headroom_pool) until then. The other levers, more capacitance on nvss at the same bank-to-total ratio
+and a cell with more write margin at the worst point (a shorter pass gate, whose read SNM
+must stay at least 140 mV at mean - 3 sigma at fs, 1.08 V, 125 C, 175.3 mV pooled
+today), have not been tried.
+
 Read noise margin of the bitcell
 --------------------------------
 

@@ -162,8 +162,8 @@ def summarise(label, samples, code7):
 def table(header, rows):
     widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
     rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)), rule]
-    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)) for row in rows]
+    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
     return "\n".join(lines + [rule])
 
 
@@ -204,7 +204,8 @@ def document(results, reads, commit):
         "",
         "A sample is fighting at fire when the far cell's low node is still above half the supply as the footers "
         "let go. The lift is the far bitline's highest point above its code-0 level, from its lowest point after "
-        "fire to the footers' return, for the samples fighting at fire (the highest of them). A negative lift means "
+        "fire until the footers are back on (their gate at 90% of the supply), for the samples fighting at fire "
+        "(the highest of them). A negative lift means "
         "that the bitline stayed below the code-0 level. The code-7 lift comes from the default-code run alone "
         "with the code set to 7, on the same samples. The weakest sample is given with its seed and number.",
         "",
