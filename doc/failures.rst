@@ -446,6 +446,9 @@ same node had stopped the ss_cold run at 373.1 ns with trtol 10, also about 3 ns
 cycle, when no phase input moves. The other four corners and the 150 MHz run gave 0 bits.
 The bench's solver settings were then tried on copies of commit 59e6df3. A 1 Tohm shunt
 on every node (rshunt 1e12, as in the margin search) stopped the ff_hot run in cycle 13
-(121.5 ns) before the sf_cold run had reached cycle 46, so it was dropped. A relative tolerance
-of 1.5e-3, and a gmin of 1e-11, were still running when this note was written. The row's
-stop is listed in signoff/pending.
+(121.5 ns) before the sf_cold run had reached cycle 46, so it was dropped. A gmin of 1e-11
+stopped the sf_cold run at the same 453.0 ns. A relative tolerance of 1.5e-3 in place of
+2e-3 ran the sf_cold run through all 65 cycles with 0 wrong bits (the bench's own post step,
+run by hand on that folder). Its runs at the other corners were not through when this note
+was written, so the setting is not yet the bench's, and the row's stop is listed in
+signoff/pending.
