@@ -247,7 +247,10 @@ Measured figures
      - extracted bitcell, nbl on the far slice
    * - largest terminal voltage of any transistor, codes 0 and 7
      - 1.6 V (kit rating)
-     - 1.586 V (ff, 1.32 V, -40 C, code 7), 1.583 V (ff_hot, code 7)
+     - 1.586 V (ff, 1.32 V, -40 C, code 7), 1.583 V (ff_hot, code 7), on ff devices in the
+       nbl deck, which holds no input register. Above 1.6 V at 1.32 V and -40 C in the
+       input registers on tt, ss and sf devices, and at code 0 in the boost driver's
+       plate-hold stack on ss and fs devices.
      - extracted bitcell, nbl on the far slice
    * - written bitline when the far wordline falls, code 7
      - 0 mV or lower
@@ -375,10 +378,11 @@ Gate-oxide stress
 During a boosted write, a device with one terminal at vdd and another on the boosted
 nodes sees vdd plus the boost. The kit's low-voltage model cards rate every terminal pair
 (VGS, VGD, VGB, VDS, VDB, VSB) at 1.6 V. The nbl bench lists every transistor of its deck
-from ngspice's flattened netlist (653 in the far slice, its drivers and the bench's buffers) and takes
+from ngspice's flattened netlist (653 in the far slice, its drivers and the bench's buffers).
+The deck holds no input register, and the row runs on ff devices alone. The bench takes
 the largest of the six pairs over the whole run, with the device, pair and time. The row
 device_voltage holds it to 1.6 V at ff_hot at -40 and 125 C, at code 0 and code 7, and the
-ballast is sized so that code 7 stays within it over the PVT grid. The deepest point is
+ballast is sized so that code 7 stays within it on ff devices. The deepest point is
 fast, 1.32 V, -40 C with the largest capacitor, and the largest voltage is VGS of the
 write driver's bitline pull-down as the boost lands.
 
@@ -422,10 +426,12 @@ gate, whose series node is kicked above vdd when pre_n rises, not on a boosted n
 
 The stress lasts from the boost edge until the footers turn back on after nbl_en falls.
 
-Writes at code 7 keep every transistor within 1.6 V up to a supply of 1.331 V at ff,
--40 C (nbl bench: 1598.1 mV at 1.330 V, 1599.3 mV at 1.331 V, 1600.5 mV at 1.332 V, commit
-59e6df3), so 1.33 V is the absolute maximum supply for writes at code 7. The specified
-range ends at 1.32 V.
+Writes at code 7 keep every transistor of the nbl deck within 1.6 V up to a supply of
+1.331 V at ff, -40 C (nbl bench: 1598.1 mV at 1.330 V, 1599.3 mV at 1.331 V, 1600.5 mV at
+1.332 V, commit 59e6df3). At 1.32 V and -40 C, the input registers' slave feedback stack on
+tt, ss and sf devices, on every capture of a 0, and at code 0 the boost driver's plate-hold
+stack on ss and fs devices, exceed 1.6 V. The macro therefore does not keep every
+transistor within the kit's rating over the specified range.
 
 Standby leakage
 ---------------
@@ -538,5 +544,8 @@ bitline rise 3 to 21 mV above its code-0 level for about 50 ps. Each item is lis
 signoff/pending.
 
 The standby leakage misses its stretch limit of 1 uA at ff_hot.
+
+At 1.32 V and -40 C, the input registers on tt, ss and sf devices and, at code 0, the boost
+driver's plate-hold stack on ss and fs devices exceed the kit's 1.6 V rating.
 
 The sign-off takes more CPU time than its budget (see the README).

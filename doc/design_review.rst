@@ -585,8 +585,7 @@ covered by the level-driven screen, which comes after the write tail.
        transistor are tested. The two data NANDs share their we_en devices next to vss,
        so one data device always ties the stack node to a high output, and the largest
        voltage is now VGS of the bitline pull-down, 1586.0 mV at ff, 1.32 V, -40 C. The
-       row runs at code 0 and code 7. Code 7 crosses 1.6 V at 1.3316 V at ff, -40 C, the
-       datasheet's absolute maximum supply for writes.
+       row runs at code 0 and code 7. Code 7 crosses 1.6 V at 1.3316 V at ff, -40 C.
      - nbl bench, row device_voltage at ff_hot at -40 and 125 C and codes 0 and 7, and
        tests/test_nbl_bench.py and tests/test_device_scan.py
    * - L5
@@ -703,3 +702,9 @@ covered by the level-driven screen, which comes after the write tail.
        not write at once (window bench). The screen level that puts the nominal far cell
        at code 3, and the model's 256-cell draws, come with the level-driven screen.
      - window bench with codes 1 to 4 on commit a2130c8; the screen bench when built
+   * - L10
+     - The datasheet claimed 1.6 V over the specified range; at 1.32 V, -40 C, the input
+       registers (tt, ss, sf) and code-0 plate-hold stack (ss, fs) exceed it.
+     - medium
+     - Claim narrowed; listed as a known limitation.
+     - none

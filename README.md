@@ -84,7 +84,7 @@ The project's own rows hold the extreme points of the PVT grid, which the crossi
 |---|---|---|---|
 | headroom_worst_point, nominal | at least 80 mV | 289.9 mV | ewm, sf_cold at 1.32 V and 125 C (sf_cold's passives) |
 | write_far_worst_point | at most 3.0 ns | 0.39 ns | write, sf_cold at 1.32 V and 125 C (sf_cold's passives) |
-| device_voltage, every transistor at all six pairs, codes 0 and 7, the kit's 1.6 V rating | at most 1600 mV | 1586.0 mV | nbl, ff_hot at -40 C, code 7 |
+| device_voltage, every transistor of the nbl deck (no input register) at all six pairs, ff devices, codes 0 and 7, the kit's 1.6 V rating | at most 1600 mV | 1586.0 mV | nbl, ff_hot at -40 C, code 7 |
 | nbl_floor_cold, code 7 | at least -350 mV | -255.4 mV | nbl, ff_hot at -40 C |
 | written_bitline_end, code 7 | at most 0 mV | -2.4 mV | nbl, ff_hot |
 | window_lift_worst_point, far cell held unwritten, default code and code 7 | at most 0 mV | -52.1 mV | window, sf_cold at 1.32 V and 125 C |
